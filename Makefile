@@ -1,0 +1,63 @@
+# ------------------------------------------------------------------------------
+# Makefile  Build, test and sign off the ebpass library
+# ------------------------------------------------------------------------------
+
+PYTHON  ?= python3
+EBPASS   = PYTHONPATH=src $(PYTHON) -m ebpass.cli
+SIGNOFF ?= signoff
+CONFIG   = signoff/ebpass.toml
+CELLS    = dcvspg_xor2 dcvspg_mux2
+OUT      = build/cells
+
+GDS      = $(CELLS:%=$(OUT)/%.gds)
+SOURCES  = $(shell find src -name '*.py' -o -name '*.toml') cells/*/*.cdl
+
+.PHONY: all cells views check drc lvs signoff test pending clean
+
+all: cells signoff
+
+# ------------------------------------------------------------------------------
+# Library
+# ------------------------------------------------------------------------------
+
+cells: $(GDS) $(OUT)/ebpass_site.lef
+
+# one cell at a time, so a fault build can remake a single GDS
+$(OUT)/%.gds: $(SOURCES)
+	$(EBPASS) cell $* --drive 1 --out $(OUT)
+
+$(OUT)/ebpass_site.lef: $(SOURCES)
+	$(EBPASS) site --out $(OUT)
+
+# committed LEF and Verilog, checked against the build by signoff's rebuilt
+views: cells
+	cp $(CELLS:%=$(OUT)/%.lef) $(OUT)/ebpass_site.lef lef/
+	cp $(CELLS:%=$(OUT)/%.v) verilog/
+
+check:
+	$(EBPASS) check
+
+# ------------------------------------------------------------------------------
+# Sign-off
+# ------------------------------------------------------------------------------
+
+drc: cells
+	$(SIGNOFF) run $(CONFIG) --only drc,abutment
+
+lvs: cells
+	$(SIGNOFF) run $(CONFIG) --only lvs,pex
+
+signoff: cells
+	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@grep -v -E '^\s*(#|$$)' signoff/pending
+
+test: cells pending
+	$(EBPASS) check
+	PYTHONPATH=src $(PYTHON) -m pytest -q tests
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,19 @@
+* ------------------------------------------------------------------------------
+* dcvspg_mux2.cdl  DCVSPG two-input multiplexer, dual rail
+* ------------------------------------------------------------------------------
+
+.SUBCKT dcvspg_mux2 S S_N A A_N B B_N Z Z_N VDD VSS
+*.PININFO S:I S_N:I A:I A_N:I B:I B_N:I Z:O Z_N:O VDD:B VSS:B
+
+* f network, Z = S'(A) + S(B)
+MN0 Z   S_N A   VSS sg13_lv_nmos m=1 w=650n l=130n ng=1
+MN1 Z   S   B   VSS sg13_lv_nmos m=1 w=650n l=130n ng=1
+
+* f-bar network, Z_N = S'(A') + S(B')
+MN2 Z_N S_N A_N VSS sg13_lv_nmos m=1 w=650n l=130n ng=1
+MN3 Z_N S   B_N VSS sg13_lv_nmos m=1 w=650n l=130n ng=1
+
+* cross-coupled restoring pair
+MP0 Z   Z_N VDD VDD sg13_lv_pmos m=1 w=400n l=130n ng=1
+MP1 Z_N Z   VDD VDD sg13_lv_pmos m=1 w=400n l=130n ng=1
+.ENDS

@@ -1,0 +1,221 @@
+=====================
+ebpass design review
+=====================
+
+1. Review
+=========
+
+The plan of ebpass (the ebpass architecture) was reviewed before any design work. Three
+reviewers who had no part in the plan were given only the specification and the plan. One looked
+for faults in ordinary operation, one at limits, errors and mode changes, and one at the budgets.
+Only faults that came with a failing case were reported, and the plan was fixed against each one.
+A later change to the architecture is reviewed in the same way and added here.
+
+Severity is high where a sign-off run or a target of the specification would fail as planned, and
+medium where a figure or a budget would mislead.
+
+Where the test that covers a finding is not built yet, the table names the stage of work that
+adds it. The stages are listed below in the order of work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 60
+
+   * - No.
+     - Stage
+     - Contents
+   * - 1
+     - First cells with DRC/LVS sign-off
+     - rule table, template, ``dcvspg_xor2`` and ``dcvspg_mux2``, first fault entries
+   * - 2
+     - synth
+     - BTS and minimal forms, the Radhakrishnan examples
+   * - 3
+     - Full adder and dpl_lu
+     - ``dcvspg_fa_sum``, ``dcvspg_fa_carry``, ``dpl_lu``
+   * - 4
+     - Characterisation and Liberty
+     - ngspice characterisation, Liberty, specify blocks, datasheets
+   * - 5
+     - Reference flow
+     - the slice on ``sg13g2_stdcell``, the per-stage budget
+   * - 6
+     - lu8 macro and routed block
+     - ``inv_x1``, tap and fill, ``lu8``, the routed block, the Icarus testbench
+   * - 7
+     - Comparison and benches
+     - area, delay and energy against the reference, swing and BTS-penalty benches
+   * - 8
+     - Cells 5 to 7
+     - ``dcvspg_and2``, ``dcvspg_or2``, ``buf_x2``, tie cells
+
+2. Findings
+===========
+
+The findings of the review, the fix made to the plan and the test or run that covers each one are
+given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The swing bench printed ``worst_high_drop_mv`` and ``worst_low_mv`` while the locked rows
+       read ``swing.worst_high_pct`` and ``swing.worst_low_pct``, so every sign-off run would fail
+       even at full swing.
+     - high
+     - The bench prints the locked names in percent of the corner's vdd.
+     - Spec check on the swing bench, added in stage 7.
+   * - R2
+     - lu8 holds none of cells 5 to 7, so a routed check that needs every row cell in one block
+       would fail from cell 5 on.
+     - high
+     - A separate routed block is generated from the cell list and placed by OpenROAD with tap
+       and fill insertion.
+     - ``routed`` check, added in stage 6.
+   * - R3
+     - A Via1 pad of 0.21 um on the first inner track (y = 0.42 um) leaves 0.165 um to a 0.30 um
+       rail, under M1.b (0.18 um).
+     - high
+     - The rail is 0.26 um, derived from V1.a, V1.c, M1.b and M1.e, and the macro's followpins
+       are no wider than the cell rails.
+     - Template test, ``drc`` and ``abutment`` on each cell (stage 1). DRC of the routed block is
+       added in stage 6.
+   * - R4
+     - An S0/S1 swap in the dpl_lu recipe fails ``lvs`` but no testbench of the Verilog models,
+       and the same swap in the model fails the testbench but not ``lvs``.
+     - high
+     - Two fault entries, the recipe swap against ``lvs`` and the model swap against ``logic``
+       and the lu8 testbench. Dual-rail models drive x on an input pair that is not
+       complementary.
+     - ``logic`` with the ``legal`` input pairs (stage 1). The fault entries are added in stage 3
+       and the testbench entry in stage 6.
+   * - R5
+     - ``synth --vars A,B,C --minterms 2,5 --dontcares 0,1,6,7`` admits the cover A(C) + B(C'),
+       which joins C and C' through two conducting nMOS at ABC = 110 and 111.
+     - high
+     - The switch-level evaluation rejects two sources of different value joined on any vector,
+       don't-cares included, and the cover search carries the same constraint.
+     - Switch-level evaluation tests (stage 1). The case itself goes into tests/cases in stage 2.
+   * - R6
+     - A DCVSPG output that drives a pass input of another cell discharges its load through that
+       cell's pass transistor, a resistance that no Liberty arc holds, so lu8's timing and power
+       come out optimistic.
+     - high
+     - Family rule 1 (DCVSPG outputs drive gates only, pass inputs come from primary inputs or
+       restoring outputs), with b xor sub and the carry routed into gates. Cases 1 and 4 of
+       section 3 show where the rule alone is not enough.
+     - Family-rule test on the lu8 netlist (stage 6) and ngspice on the extracted worst path
+       (stage 7).
+   * - R7
+     - CI must end within 60 minutes on a machine that may have 2 cores, where characterisation
+       runs about 4 times slower than on 8, and the plan allowed 45 minutes on 8 cores.
+     - high
+     - The budget is stated as counts of ngspice processes, and ``make test`` is held to
+       80 core-minutes (case 6 of section 3).
+     - CI log of each landing.
+   * - R8
+     - Complement ports in the reference RTL would be unread inputs there and would give the
+       macro both rails of every input for free.
+     - medium
+     - ``rtl/lu8.v`` is single-rail and is the reference RTL, and the first macro is modelled
+       through a dual-rail wrapper. Its complement inputs are made by real inverters that are
+       counted (case 3 of section 3).
+     - Comparison report, added in stage 7.
+   * - R9
+     - The reference flow maps the adder to a Kogge-Stone structure of about 7 gate levels,
+       against 10 DCVSPG stages on lu8's worst path.
+     - medium
+     - The reference is run and ``dcvspg_fa_carry`` characterised before lu8 is routed, which
+       gives a per-stage budget. lu8 falls back to carry select on ``dcvspg_mux2`` if a stage
+       misses it.
+     - Reference run (stage 5) and comparison run (stage 7).
+   * - R10
+     - The contacted gate pitch of 0.51 um leaves no room for a Metal1 wire across a contacted
+       diffusion band, so the full adder and dpl_lu cannot be wired on Metal1 alone.
+     - medium
+     - Cells may use Metal2 tracks that the template reserves, drawn as OBS in the LEF, and lu8
+       is routed on Metal1 to Metal4.
+     - ``lef`` and ``drc`` on each cell (stages 1 and 3) and the routed block (stage 6).
+   * - R11
+     - A fault entry that rebuilt through the default target would characterise three more
+       copies of the library, which the CI budget cannot hold.
+     - medium
+     - Each fault entry names a narrow build that regenerates only what its patch touches, with
+       no characterisation.
+     - CI log of each landing, from stage 1.
+
+3. Second review
+================
+
+A second review read the specification and the plan and gave six cases. It simulated nothing,
+and no simulation has been run for the five cases whose parts are not built yet. Every case holds
+for the plan. A case that is not built yet stands as a row of signoff/pending, and its rule is
+carried by the stage that builds the part.
+
+The cases and their status are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - No.
+     - Failing case
+     - Status
+     - Rule or fix
+     - Stage
+   * - 1
+     - A pass input (a data input of ``dcvspg_mux2`` driven by ``dpl_lu``, for example) puts
+       the driver's resistance in series with the load beyond the pass transistor. Neither
+       Liberty table holds it, which the review estimates at about 100 ps for 3 kohm and 50 fF.
+     - not built yet
+     - Each pass input is characterised through the weakest driver allowed on it, and the
+       netlist test rejects weaker drivers.
+     - Stage 4, pending row.
+   * - 2
+     - Z's pMOS keeps pulling until Z_N has switched, so the delay of Z depends on the load on
+       Z_N. Tables indexed by Z's own load give optimistic timing when Z and Z_N are loaded
+       unequally.
+     - not built yet
+     - Each arc is simulated with the other output at its smallest load and at its
+       max_capacitance, and the slower delay and slew go in the table.
+     - Stage 4, pending row.
+   * - 3
+     - Charge that lu8's input ports pass onto the sum node is counted neither by OpenSTA nor by
+       the VDD current in ngspice. The complement inputs, each serving eight bits, were costed as
+       one ``sg13g2_inv_1`` of unstated load at the common input slew.
+     - not built yet
+     - Every port of both designs is driven from a powered kit gate. lu8's complements are made
+       by real inverters with their actual load and are counted in area, delay and energy.
+     - Stages 6 and 7, pending row.
+   * - 4
+     - When y and y_N of one lu8 drive a and a_N of another, a ``dcvspg_mux2`` output drives
+       pass networks. The family-rule test misses it because each macro treats a as a primary
+       input.
+     - not built yet
+     - lu8's y and y_N are driven by restoring inverters inside the macro.
+     - Stage 6, pending row.
+   * - 5
+     - The first lu8 needs a restoring inverter where the mux passes a DCVSPG sum, and its
+       routed block needs tap and fill cells. In the planned order these are cells 6 and 7,
+       drawn only after lu8 passes.
+     - not built yet
+     - ``inv_x1``, tap and fill are drawn before lu8 and may be used by the first macro and the
+       routed block.
+     - Stage 6, pending row.
+   * - 6
+     - ``make test`` at about 15 minutes on 8 cores is 120 core-minutes, which fills the
+       60 minutes of CI on 2 cores before anything is installed.
+     - fixed
+     - ``make test`` is held to 80 core-minutes (10 minutes on 8 cores, 40 on 2), which leaves
+       20 minutes for installation and serial steps.
+     - CI log of each landing.
+
+Note that the fix of case 5 departs from the specification's order, in which the first four cells
+and lu8 pass every check before anything else is drawn. lu8 cannot keep family rule 1 without a
+restoring inverter, and its routed block cannot be built without tap and fill cells.

@@ -1,0 +1,137 @@
+# ------------------------------------------------------------------------------
+# cli.py  Command line of ebpass
+# ------------------------------------------------------------------------------
+
+import argparse
+import shutil
+import sys
+import tempfile
+from pathlib import Path
+
+from ebpass.layout import library
+from ebpass.passnet import CELLS as NETWORKS
+from ebpass.tech import template as row_template
+from ebpass.views.lef import cell_lef, site_lef
+from ebpass.views.verilog import dual_rail_model
+
+
+class UsageError(Exception):
+    pass
+
+
+class CheckFailed(Exception):
+    pass
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise UsageError(message)
+
+
+def _writable(folder):
+    folder = Path(folder)
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        probe = tempfile.NamedTemporaryFile(dir=folder, prefix=".ebpass", delete=True)
+        probe.close()
+    except OSError as error:
+        raise UsageError(f"cannot write to {folder}: {error.strerror}") from None
+    return folder
+
+
+def _publish(files, folder):
+    """Write every file beside the target first, then move them in, so nothing is half-written."""
+    staging = Path(tempfile.mkdtemp(dir=folder, prefix=".ebpass-"))
+    try:
+        for name, writer in files.items():
+            writer(staging / name)
+        for name in files:
+            (staging / name).replace(folder / name)
+    finally:
+        shutil.rmtree(staging, ignore_errors=True)
+    return [folder / name for name in files]
+
+
+def cell_command(arguments):
+    if arguments.name not in library.CELLS:
+        raise UsageError(f"unknown cell {arguments.name}; known: {', '.join(library.CELLS)}")
+    if arguments.drive not in library.DRIVES:
+        raise UsageError(f"unknown drive {arguments.drive} for {arguments.name}; "
+                         f"known: {', '.join(map(str, library.DRIVES))}")
+    folder = _writable(arguments.out)
+    layout = library.draw(arguments.name, arguments.drive)
+    command = f"ebpass cell {arguments.name} --drive {arguments.drive}"
+    network = NETWORKS[arguments.name]
+    files = {
+        f"{arguments.name}.gds": layout.write_gds,
+        f"{arguments.name}.lef": lambda path: path.write_text(cell_lef(layout, generator=command)),
+        f"{arguments.name}.v": lambda path: path.write_text(
+            dual_rail_model(arguments.name, network.variables, set(network.table.minterms),
+                            generator=command)),
+    }
+    for path in _publish(files, folder):
+        print(f"wrote {path}")
+    area = layout.width * layout.height
+    print(f"{arguments.name}: {layout.width:.2f} x {layout.height:.2f} um, {area:.2f} um2")
+
+
+def site_command(arguments):
+    folder = _writable(arguments.out)
+    template = row_template.build()
+    text = site_lef(row_template.SITE_NAME, template.site_width, template.height,
+                    generator="ebpass site")
+    name = f"{row_template.SITE_NAME}.lef"
+    for path in _publish({name: lambda path: path.write_text(text)}, folder):
+        print(f"wrote {path}")
+
+
+def check_command(arguments):
+    failed = []
+    for name in library.CELLS:
+        gate = NETWORKS[name].gate
+        result = gate.evaluate()
+        stacks = gate.stack_rule_failures()
+        if result.passed and not stacks:
+            print(f"{name}: switch-level pass, worst stack {result.worst_stack}")
+            continue
+        failed.append(name)
+        for line in result.failures + stacks:
+            print(f"{name}: switch-level fail: {line}")
+    if failed:
+        raise CheckFailed(f"{len(failed)} of {len(library.CELLS)} cells fail: {', '.join(failed)}")
+
+
+def parser():
+    top = Parser(prog="ebpass", description="Differential pass-gate cells for IHP SG13G2")
+    commands = top.add_subparsers(dest="command", required=True, parser_class=Parser)
+
+    cell = commands.add_parser("cell", help="draw one cell and write GDS, LEF and Verilog")
+    cell.add_argument("name")
+    cell.add_argument("--drive", type=int, default=1)
+    cell.add_argument("--out", required=True)
+    cell.set_defaults(run=cell_command)
+
+    check = commands.add_parser("check", help="switch-level proof of every cell network")
+    check.set_defaults(run=check_command)
+
+    site = commands.add_parser("site", help="write the site LEF")
+    site.add_argument("--out", required=True)
+    site.set_defaults(run=site_command)
+    return top
+
+
+def main(argv=None):
+    try:
+        arguments = parser().parse_args(argv)
+        arguments.run(arguments)
+    except UsageError as error:
+        print(f"ebpass: {error}", file=sys.stderr)
+        return 2
+    except CheckFailed as error:
+        print(f"ebpass: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,8 @@
+# ------------------------------------------------------------------------------
+# __init__.py  LEF and Verilog views of the cells
+# ------------------------------------------------------------------------------
+
+from ebpass.views.lef import cell_lef, site_lef
+from ebpass.views.verilog import SPECIFY_MARK, dual_rail_model
+
+__all__ = ["SPECIFY_MARK", "cell_lef", "dual_rail_model", "site_lef"]

@@ -1,0 +1,64 @@
+# ebpass
+
+## 1. Design
+
+ebpass is a Python tool and cell library for the IHP SG13G2 PDK. It builds differential
+pass-gate cells, DCVSPG gates and a DPL logic-unit slice, on a 3.36 um row of 8 Metal1 tracks
+(the kit's own row is 3.78 um). Every cell is drawn with gdstk from one rule table whose values are
+taken from the kit's DRC deck, and no PCell is used. The cells are characterised with ngspice on
+the netlists that `signoff extract` writes, and they are tiled into `lu8`, an 8-bit datapath
+slice holding a logic unit and an adder.
+
+The DCVSPG pass networks follow *Formal design procedures for differential cascode voltage switch
+with pass gate (DCVSPG) logic* (Radhakrishnan), and the logic-unit slice follows *A differential
+double pass transistor logic unit* (Khedhiri, Karmani and Hamdi).
+
+## 2. Commands
+
+The tool is used through the four commands below.
+
+| Command | Purpose |
+|---------|---------|
+| `ebpass synth --vars A,B,C,D --minterms 0,2,3,5,7,8,9,10,11,13,15 --style bts` | pass function of a truth table in BTS or minimal (`--style minimal`) form, with transistor count and worst-case stack height |
+| `ebpass cell dcvspg_xor2 --drive 1 --out build/cells` | GDS, LEF and Verilog of one cell |
+| `ebpass macro lu8 --bits 8 --out build/lu8` | the lu8 macro and its block LEF |
+| `make drc lvs char block` | sign-off steps on the built library |
+
+At this stage `ebpass cell` builds `dcvspg_xor2` and `dcvspg_mux2` at drive 1. `ebpass synth`
+and `ebpass macro` are not built yet. The make targets of this stage are `cells`, `drc`, `lvs`
+and `test`, and `char` and `block` come with characterisation and the macro. An unknown cell or
+drive, or an output folder that cannot be written, gives one line on stderr and exit status 2,
+and nothing is left half-written.
+
+## 3. Set-up
+
+On a fresh machine the library is built and signed off with
+
+    make
+
+and every test and sign-off run is started with
+
+    make test
+
+Sign-off is the `signoff` command. Only a last line of `SIGNOFF PASS` means the library is signed
+off. `SIGNOFF OPEN` means that every failure is a row of the pending list `signoff/pending`,
+which also holds the cells, figures and faults of the specification that are not built yet. CI
+prints the library's figures and every open item of that list on every run.
+
+## 4. Tools
+
+The project needs the tools below.
+
+| Tool | Use |
+|------|-----|
+| `signoff` | the project's sign-off (DRC, LVS, extraction, LEF, logic and Liberty checks), installed on the machine |
+| KLayout and its Python module `klayout` | the kit's DRC deck (run by `signoff`) and the rule-table test |
+| Magic | extraction for LVS and characterisation (run by `signoff`) |
+| Netgen | LVS (run by `signoff`) |
+| ngspice | characterisation and benches |
+| Icarus Verilog | testbenches of the Verilog models and lu8 |
+| Yosys | synthesis of the reference slice |
+| OpenROAD | placement and routing of lu8 and the routed block |
+| Python 3.11 with gdstk and pytest | the `ebpass` package and its tests |
+
+The PDK is read from `$PDK_ROOT/ihp-sg13g2`.
