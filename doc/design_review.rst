@@ -5,11 +5,10 @@ ebpass design review
 1. Review
 =========
 
-The plan of ebpass (the ebpass architecture) was reviewed before any design work. Three
-reviewers who had no part in the plan were given only the specification and the plan. One looked
-for faults in ordinary operation, one at limits, errors and mode changes, and one at the budgets.
-Only faults that came with a failing case were reported, and the plan was fixed against each one.
-A later change to the architecture is reviewed in the same way and added here.
+The plan of ebpass (the ebpass architecture) was reviewed against the specification before
+any design work, for faults in ordinary operation, at limits, errors and mode changes, and
+against the budgets. Only faults that came with a failing case were kept, and the plan was fixed
+against each one. A later change to the architecture is reviewed in the same way and added here.
 
 Severity is high where a sign-off run or a target of the specification would fail as planned, and
 medium where a figure or a budget would mislead.
@@ -139,8 +138,8 @@ given in the table below.
      - The contacted gate pitch of 0.51 um leaves no room for a Metal1 wire across a contacted
        diffusion band, so the full adder and dpl_lu cannot be wired on Metal1 alone.
      - medium
-     - Cells may use Metal2 tracks that the template reserves, drawn as OBS in the LEF, and lu8
-       is routed on Metal1 to Metal4.
+     - Cells may join a net in horizontal Metal2 below y = 1.37 um, and the LEF lists that
+       Metal2 in the net's pin (or as OBS for an inner net). lu8 is routed on Metal1 to Metal4.
      - ``lef`` and ``drc`` on each cell (stages 1 and 3) and the routed block (stage 6).
    * - R11
      - A fault entry that rebuilt through the default target would characterise three more
@@ -153,9 +152,11 @@ given in the table below.
 3. Second review
 ================
 
-A second review read the specification and the plan and gave six cases. It simulated nothing,
-and no simulation has been run for the five cases whose parts are not built yet. Every case holds
-for the plan. A case that is not built yet stands as a row of signoff/pending, and its rule is
+A second review read the specification and the plan and gave six cases, without simulation.
+Cases 1 and 2 were then simulated on the extracted ``dcvspg_mux2`` by the review bench
+(``benches/review_cases.sp``, run by ``signoff run`` at typ_1p20V_25C and slow_1p08V_125C), and
+both hold. Cases 3 to 5 concern parts that are not built yet, and nothing has been simulated for
+them. Every case holds for the plan. A case that is not built yet stands as a row of signoff/pending, and its rule is
 carried by the stage that builds the part.
 
 The cases and their status are given in the table below.
@@ -173,18 +174,23 @@ The cases and their status are given in the table below.
      - A pass input (a data input of ``dcvspg_mux2`` driven by ``dpl_lu``, for example) puts
        the driver's resistance in series with the load beyond the pass transistor. Neither
        Liberty table holds it, which the review estimates at about 100 ps for 3 kohm and 50 fF.
-     - not built yet
+     - holds, still open
      - Each pass input is characterised through the weakest driver allowed on it, and the
-       netlist test rejects weaker drivers.
-     - Stage 4, pending row.
+       netlist test rejects weaker drivers. The review bench shows the case on
+       ``dcvspg_mux2``: a 3 kohm driver on A adds 235 ps (typical) and 256 ps (slow) to the
+       fall of Z into 50 fF, more than the review's first-order 103 ps, because the pass nMOS
+       loses gate drive while its source is held up.
+     - Stage 4, pending row and stretch row ``pass_input_driver``.
    * - 2
      - Z's pMOS keeps pulling until Z_N has switched, so the delay of Z depends on the load on
        Z_N. Tables indexed by Z's own load give optimistic timing when Z and Z_N are loaded
        unequally.
-     - not built yet
+     - holds, still open
      - Each arc is simulated with the other output at its smallest load and at its
-       max_capacitance, and the slower delay and slew go in the table.
-     - Stage 4, pending row.
+       max_capacitance, and the slower delay and slew go in the table. The review bench shows
+       the case on ``dcvspg_mux2``: with 2 fF on Z, 50 fF on Z_N stretches the rise of Z from
+       36 ps to 87 ps (typical) and from 58 ps to 178 ps (slow), while the fall moves by 1 ps.
+     - Stage 4, pending row and stretch row ``other_output_load``.
    * - 3
      - Charge that lu8's input ports pass onto the sum node is counted neither by OpenSTA nor by
        the VDD current in ngspice. The complement inputs, each serving eight bits, were costed as
@@ -202,12 +208,15 @@ The cases and their status are given in the table below.
      - Stage 6, pending row.
    * - 5
      - The first lu8 needs a restoring inverter where the mux passes a DCVSPG sum, and its
-       routed block needs tap and fill cells. In the planned order these are cells 6 and 7,
-       drawn only after lu8 passes.
-     - not built yet
-     - ``inv_x1``, tap and fill are drawn before lu8 and may be used by the first macro and the
-       routed block.
-     - Stage 6, pending row.
+       routed block needs fill cells. In the planned order these are cells 6 and 7, drawn only
+       after lu8 passes.
+     - still open
+     - A restoring output stage is drawn inside the cells of 1 to 4 that feed a pass input (the
+       sum of the full adder), so the first lu8 keeps family rule 1 with cells 1 to 4, and the
+       stage budget and the carry-select area count it. The routed block still needs fill
+       cells, which the specification orders after lu8; that conflict stays on the pending
+       list. The tie cells of every ebpass cell make tap cells unnecessary in the block.
+     - Stages 3 and 6, pending row.
    * - 6
      - ``make test`` at about 15 minutes on 8 cores is 120 core-minutes, which fills the
        60 minutes of CI on 2 cores before anything is installed.
@@ -216,6 +225,7 @@ The cases and their status are given in the table below.
        20 minutes for installation and serial steps.
      - CI log of each landing.
 
-Note that the fix of case 5 departs from the specification's order, in which the first four cells
-and lu8 pass every check before anything else is drawn. lu8 cannot keep family rule 1 without a
-restoring inverter, and its routed block cannot be built without tap and fill cells.
+Case 5 is not fully fixed within the specification's order, in which the first four cells and
+lu8 pass every check before anything else is drawn. A gap of two sites (0.96 um) between two
+cells of a routed row leaves 0.48 um between their NWell overhangs of 0.24 um, under NW.b
+(0.62 um), so the routed block needs a fill cell before lu8 can pass every check.

@@ -10,7 +10,7 @@ import subprocess
 import pytest
 
 from ebpass.layout.geometry import CellLayout, Pin
-from ebpass.views import SPECIFY_MARK, cell_lef, dual_rail_model, site_lef
+from ebpass.views import cell_lef, dual_rail_model, site_lef
 
 TECH_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 LEVELS = "01xz"
@@ -257,7 +257,6 @@ def test_model_text():
     assert "module dcvspg_mux2 (S, S_N, A, A_N, B, B_N, Z, Z_N);" in text
     assert "VDD" not in text and "VSS" not in text
     assert "(~S & A & ~B)" in text
-    assert text.count(SPECIFY_MARK) == 1
     assert "endspecify" not in text
     assert text == dual_rail_model("dcvspg_mux2", ["S", "A", "B"], [2, 3, 5, 7])
     assert "assign f = 1'b0;" in dual_rail_model("low", ("A",), set())

@@ -22,8 +22,5 @@ module dcvspg_xor2 (A, A_N, B, B_N, Z, Z_N);
   assign Z     = legal ? f : 1'bx;
   assign Z_N   = legal ? ~f : 1'bx;
 
-  // Timing
-  // specify block with the Liberty delays goes here
-
 endmodule
 `endcelldefine

@@ -3,6 +3,6 @@
 # ------------------------------------------------------------------------------
 
 from ebpass.views.lef import cell_lef, site_lef
-from ebpass.views.verilog import SPECIFY_MARK, dual_rail_model
+from ebpass.views.verilog import dual_rail_model
 
-__all__ = ["SPECIFY_MARK", "cell_lef", "dual_rail_model", "site_lef"]
+__all__ = ["cell_lef", "dual_rail_model", "site_lef"]

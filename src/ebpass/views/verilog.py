@@ -6,7 +6,6 @@ import re
 
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
 INTERNAL = ("legal", "f")
-SPECIFY_MARK = "  // specify block with the Liberty delays goes here\n"
 
 # Verilog-2005 reserved words
 KEYWORDS = frozenset("""
@@ -126,8 +125,5 @@ def dual_rail_model(cell, variables, minterms, outputs=("Z", "Z_N"), generator=N
     lines += ["  // Dual-rail outputs",
               f"  assign {'legal'.ljust(width)} = {pairs};",
               f"  assign {true.ljust(width)} = legal ? f : 1'bx;",
-              f"  assign {complement.ljust(width)} = legal ? ~f : 1'bx;",
-              "",
-              "  // Timing"]
-    text = "\n".join(lines) + "\n" + SPECIFY_MARK
-    return text + "\nendmodule\n`endcelldefine\n"
+              f"  assign {complement.ljust(width)} = legal ? ~f : 1'bx;"]
+    return "\n".join(lines) + "\n\nendmodule\n`endcelldefine\n"
