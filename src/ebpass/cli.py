@@ -9,8 +9,11 @@ import tempfile
 from pathlib import Path
 
 from ebpass.layout import library
+from ebpass.layout.pair import RecipeError
 from ebpass.passnet import CELLS as NETWORKS
 from ebpass.tech import template as row_template
+from ebpass.tech.rules import RuleTableError
+from ebpass.tech.template import TemplateError
 from ebpass.views.lef import cell_lef, site_lef
 from ebpass.views.verilog import dual_rail_model
 
@@ -42,14 +45,20 @@ def _writable(folder):
 def _publish(files, folder):
     """Write every file beside the target first, then move them in, so nothing is half-written."""
     staging = Path(tempfile.mkdtemp(dir=folder, prefix=".ebpass-"))
+    moved = []
     try:
         for name, writer in files.items():
             writer(staging / name)
         for name in files:
             (staging / name).replace(folder / name)
+            moved.append(folder / name)
+    except OSError as error:
+        for path in moved:
+            path.unlink(missing_ok=True)
+        raise UsageError(f"cannot write to {folder}: {error.strerror}") from None
     finally:
         shutil.rmtree(staging, ignore_errors=True)
-    return [folder / name for name in files]
+    return moved
 
 
 def cell_command(arguments):
@@ -58,26 +67,40 @@ def cell_command(arguments):
     if arguments.drive not in library.DRIVES:
         raise UsageError(f"unknown drive {arguments.drive} for {arguments.name}; "
                          f"known: {', '.join(map(str, library.DRIVES))}")
-    folder = _writable(arguments.out)
-    layout = library.draw(arguments.name, arguments.drive)
-    command = f"ebpass cell {arguments.name} --drive {arguments.drive}"
     network = NETWORKS[arguments.name]
+    proof = network.gate.evaluate()
+    if not proof.passed:
+        # Drawn all the same, so that LVS judges the layout of the network as given.
+        print(f"ebpass: warning: {arguments.name} fails the switch-level proof: "
+              f"{proof.failures[0]}", file=sys.stderr)
+    try:
+        layout = library.draw(arguments.name, arguments.drive)
+    except (RecipeError, TemplateError, RuleTableError) as error:
+        raise UsageError(f"cannot draw {arguments.name}: {error}") from None
+    command = f"ebpass cell {arguments.name} --drive {arguments.drive}"
+    try:
+        lef = cell_lef(layout, generator=command)
+        model = dual_rail_model(arguments.name, network.variables, set(network.table.minterms),
+                                generator=command)
+    except ValueError as error:
+        raise UsageError(f"cannot write the views of {arguments.name}: {error}") from None
     files = {
         f"{arguments.name}.gds": layout.write_gds,
-        f"{arguments.name}.lef": lambda path: path.write_text(cell_lef(layout, generator=command)),
-        f"{arguments.name}.v": lambda path: path.write_text(
-            dual_rail_model(arguments.name, network.variables, set(network.table.minterms),
-                            generator=command)),
+        f"{arguments.name}.lef": lambda path: path.write_text(lef),
+        f"{arguments.name}.v": lambda path: path.write_text(model),
     }
-    for path in _publish(files, folder):
+    for path in _publish(files, _writable(arguments.out)):
         print(f"wrote {path}")
     area = layout.width * layout.height
     print(f"{arguments.name}: {layout.width:.2f} x {layout.height:.2f} um, {area:.2f} um2")
 
 
 def site_command(arguments):
+    try:
+        template = row_template.build()
+    except (TemplateError, RuleTableError) as error:
+        raise UsageError(f"cannot build the row template: {error}") from None
     folder = _writable(arguments.out)
-    template = row_template.build()
     text = site_lef(row_template.SITE_NAME, template.site_width, template.height,
                     generator="ebpass site")
     name = f"{row_template.SITE_NAME}.lef"

@@ -34,6 +34,11 @@ def snap(value):
     return round(round(value / GRID) * GRID, 4)
 
 
+def exact(value):
+    """Drop float noise only; Shape refuses a value that is off the grid."""
+    return round(value, 6)
+
+
 @dataclass(frozen=True)
 class Shape:
     layer: str
@@ -82,12 +87,12 @@ class CellLayout:
     labels: list = field(default_factory=list)
 
     def add(self, layer, x0, y0, x1, y1, net=None):
-        shape = Shape(layer, snap(x0), snap(y0), snap(x1), snap(y1), net)
+        shape = Shape(layer, exact(x0), exact(y0), exact(x1), exact(y1), net)
         self.shapes.append(shape)
         return shape
 
     def label(self, net, x, y, layer="Metal1"):
-        self.labels.append((layer, net, snap(x), snap(y)))
+        self.labels.append((layer, net, exact(x), exact(y)))
 
     def on(self, layer):
         return [shape for shape in self.shapes if shape.layer == layer]

@@ -77,6 +77,8 @@ def build(rules=None):
     if RAIL_WIDTH > rail_limit + 1e-9:
         raise TemplateError(f"rail of {RAIL_WIDTH} um breaks M1.b against a Via1 pad on the first "
                             f"track (limit {rail_limit} um)")
+    if abs(RAIL_WIDTH / (2 * grid) - round(RAIL_WIDTH / (2 * grid))) > 1e-6:
+        raise TemplateError(f"rail of {RAIL_WIDTH} um has its half width off the {grid} um grid")
     tie_activ_half = _grid(rules["Cnt.a"] / 2 + rules["Cnt.c"], grid)
     tie_psd_half = _grid(tie_activ_half + rules["pSD.c1"], grid)
 
