@@ -138,7 +138,7 @@ given in the table below.
      - The contacted gate pitch of 0.51 um leaves no room for a Metal1 wire across a contacted
        diffusion band, so the full adder and dpl_lu cannot be wired on Metal1 alone.
      - medium
-     - Cells may join a net in horizontal Metal2 below y = 1.37 um, and the LEF lists that
+     - Cells may join a net in horizontal Metal2 below y = 1.34 um, and the LEF lists that
        Metal2 in the net's pin (or as OBS for an inner net). lu8 is routed on Metal1 to Metal4.
      - ``lef`` and ``drc`` on each cell (stages 1 and 3) and the routed block (stage 6).
    * - R11
@@ -189,7 +189,7 @@ The cases and their status are given in the table below.
      - Each arc is simulated with the other output at its smallest load and at its
        max_capacitance, and the slower delay and slew go in the table. The review bench shows
        the case on ``dcvspg_mux2``: with 2 fF on Z, 50 fF on Z_N stretches the rise of Z from
-       36 ps to 87 ps (typical) and from 58 ps to 178 ps (slow), while the fall moves by 1 ps.
+       36 ps to 88 ps (typical) and from 58 ps to 178 ps (slow), while the fall moves by 1 ps.
      - Stage 4, pending row and stretch row ``other_output_load``.
    * - 3
      - Charge that lu8's input ports pass onto the sum node is counted neither by OpenSTA nor by

@@ -106,10 +106,9 @@ def test_cuts_and_rails_at_rule_size(drawn, name):
     layout, _ = drawn[name]
     row = row_template.build()
     rules = row.rules
+    assert layout.on("Cont"), "no Cont"
     for layer, size in (("Cont", rules["Cnt.a"]), ("Via1", rules["V1.a"])):
-        cuts = layout.on(layer)
-        assert cuts, f"no {layer}"
-        for cut in cuts:
+        for cut in layout.on(layer):
             assert (nm(cut.width), nm(cut.height)) == (nm(size), nm(size)), cut
 
     rails = [shape for shape in layout.on("Metal1")
@@ -272,17 +271,25 @@ def test_metal2_joins_follow_network(drawn, name, joined, gate_track_net):
 
     metal2 = layout.on("Metal2")
     vias = layout.on("Via1")
-    assert set(layout.nets("Metal2")) == joined | {gate_track_net}
+    assert set(layout.nets("Metal2")) == joined
 
-    for net in joined | {gate_track_net}:
+    for net in joined:
         runs = [shape for shape in metal2 if shape.net == net]
         longest = max(runs, key=lambda shape: shape.width)
         assert longest.width > longest.height
         ends = [via for via in vias
                 if touching(via, longest) and via.y0 >= longest.y0 and via.y1 <= longest.y1]
         assert len(ends) == 2, f"{net} run has {len(ends)} vias"
-        on_track = abs((longest.y0 + longest.y1) / 2 - row.gate_track) < 1e-6
-        assert on_track == (net == gate_track_net), net
+        assert abs((longest.y0 + longest.y1) / 2 - row.gate_track) > 1e-6, net
+
+    # the C0 gates meet in one Metal1 run on the gate track
+    track = [shape for shape in layout.on("Metal1") if shape.net == gate_track_net
+             and abs((shape.y0 + shape.y1) / 2 - row.gate_track) < 1e-6]
+    longest = max(track, key=lambda shape: shape.width)
+    gate_columns = sorted(round((shape.x0 + shape.x1) / 2, 4) for shape in layout.on("Cont")
+                          if abs((shape.y0 + shape.y1) / 2 - row.gate_track) < 1e-6)
+    assert len(gate_columns) == 2
+    assert longest.x0 <= gate_columns[0] and gate_columns[1] <= longest.x1
 
     # every via lands on Metal1 and Metal2 of one net
     for via in vias:

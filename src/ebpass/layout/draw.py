@@ -83,13 +83,16 @@ class Painter:
             end = self.contact_half + rules["M1.c1"]
             self.cell.add("Metal1", x - end, y - self.contact_half, x + end, y + self.contact_half, net)
 
-    def via(self, x, y, net):
-        """Via1 with Metal1 and Metal2 endcaps along x."""
+    def via(self, x, y, net, metal1_along="x"):
+        """Via1 with Metal2 endcaps along x and Metal1 endcaps along metal1_along."""
         rules = self.rules
         half = self.via_half
         self.cell.add("Via1", x - half, y - half, x + half, y + half)
         end1, side1 = half + rules["V1.c1"], half + rules["V1.c"]
-        self.cell.add("Metal1", x - end1, y - side1, x + end1, y + side1, net)
+        if metal1_along == "x":
+            self.cell.add("Metal1", x - end1, y - side1, x + end1, y + side1, net)
+        else:
+            self.cell.add("Metal1", x - side1, y - end1, x + side1, y + end1, net)
         end2, side2 = half + rules["M2.c1"], half + rules["M2.c"]
         self.cell.add("Metal2", x - end2, y - side2, x + end2, y + side2, net)
 

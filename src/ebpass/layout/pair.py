@@ -4,8 +4,9 @@
 #
 # The f network is drawn as one nMOS strip (D0, C0, Z, C1, D1) and the f-bar
 # network as a mirrored strip (D1', C1, Z_N, C0, D0'). The two C1 gates meet in
-# GatPoly under the nMOS row, the two C0 gates meet in Metal2 on the gate track.
-# Z and Z_N rise in Metal1 into the drains of the cross-coupled pMOS pair.
+# GatPoly under the nMOS row and are contacted between the strips, the two C0
+# gates meet in Metal1 on the gate track. Z and Z_N rise in Metal1 into the
+# drains of the cross-coupled pMOS pair.
 
 from ebpass.layout.draw import Painter
 from ebpass.layout.geometry import CellLayout, Pin, snap
@@ -66,11 +67,15 @@ def draw(name, gate, template, ports):
     gate_half = rules["Gat.a"] / 2
     poly_pad = contact_half + rules["Cnt.d"]
 
-    # pMOS pitch keeps a gate pad clear of the drain riser beside it
-    pmos_pitch = 2 * _grid_up(wire_half + rules["M1.b"] + pad_half, grid)
-    strip_gap = snap(2 * pmos_pitch - 2 * pitch)
-    if strip_gap < 2 * diffusion_end + rules["Act.b"] - 1e-9:
-        raise RecipeError("nMOS strips too close for Act.b")
+    # strips far enough apart for the C1 contact between them
+    between = max(2 * rules["Cnt.e"] + rules["Cnt.a"], 2 * (poly_pad + rules["Gat.d"]),
+                  rules["Act.b"])
+    strip_gap = snap(2 * diffusion_end + _grid_up(between, grid))
+
+    # pMOS drains over the outputs; the pitch must keep a gate pad clear of its riser
+    pmos_pitch = snap(pitch + strip_gap / 2)
+    if pmos_pitch < 2 * (wire_half + rules["M1.b"] + pad_half) - 1e-9:
+        raise RecipeError("pMOS pitch leaves a gate pad within M1.b of a drain riser")
 
     # Columns
     span = snap(4 * pitch + strip_gap)
@@ -101,7 +106,7 @@ def draw(name, gate, template, ports):
     nmos_bottom, nmos_top = template.nmos_bottom, template.nmos_top
     pmos_bottom, pmos_top = template.pmos_bottom, template.pmos_top
     via_pad_half = rules["V1.a"] / 2 + rules["V1.c"]
-    strap_bottom = snap(gate_track + via_pad_half + rules["M1.b"])
+    strap_bottom = snap(gate_track + wire_half + rules["M1.b"])
     nmos_contact = snap(nmos_top - diffusion_end)
     pmos_contact = snap(pmos_top - diffusion_end)
     endcap_top = snap(nmos_top + rules["Gat.c"])
@@ -126,8 +131,7 @@ def draw(name, gate, template, ports):
 
     # Metal2 joins of the pass sources
     sources = [(columns[i], nets[i]) for i in (0, 2, 3, 5)]
-    level_low = snap(gate_track + 2 * (rules["V1.a"] / 2 + rules["M2.c"]) + rules["M2.b"])
-    level_low = max(level_low, snap(strap_bottom + rules["V1.a"] / 2 + rules["V1.c1"]))
+    level_low = snap(strap_bottom + rules["V1.a"] / 2 + rules["V1.c1"])
     level_high = snap(level_low + 2 * (rules["V1.a"] / 2 + rules["M2.c"]) + rules["M2.b"])
     joins = _join_levels(sources, (level_low, level_high))
     reach = {x: strap_top for x in columns}
@@ -135,7 +139,7 @@ def draw(name, gate, template, ports):
         paint.metal2_run(low, high, level, net)
         for x, column_net in sources:
             if column_net == net:
-                paint.via(x, level, net)
+                paint.via(x, level, net, metal1_along="y")
                 reach[x] = max(reach[x], snap(level + rules["V1.a"] / 2 + rules["V1.c1"]))
 
     for index, x in enumerate(columns):
@@ -143,32 +147,24 @@ def draw(name, gate, template, ports):
             continue
         paint.diffusion_strap(x, strap_bottom, reach[x], [nmos_contact], nets[index])
 
-    # Gates: C0 pairs on the gate track, C1 pairs joined under the row
+    # Gates: C0 pair joined on the gate track, C1 pair under the row
     first_gates, second_gates = (gates[0], gates[3]), (gates[1], gates[2])
     for x in first_gates:
         paint.gate(x, gate_track - poly_pad, endcap_top)
         paint.gate_contact(x, gate_track, f_first.gate)
+    paint.metal1(first_gates[0], gate_track - wire_half, first_gates[1], gate_track + wire_half,
+                 f_first.gate)
     join_top = snap(nmos_bottom - rules["Gat.d"])
     join_bottom = snap(join_top - rules["Gat.a"])
     for x in second_gates:
         paint.gate(x, join_bottom, endcap_top)
     paint.poly(second_gates[0] - gate_half, join_bottom, second_gates[1] + gate_half, join_top)
-    middle = snap((columns[2] + columns[3]) / 2)
-    paint.gate_contact(middle, gate_track, f_second.gate, metal=False)
-    pad_length = 2 * _grid_up(rules["M1.d"] / rules["M1.a"] / 2, grid)
-    paint.metal1(middle - pad_length / 2, gate_track - wire_half,
-                 middle + pad_length / 2, gate_track + wire_half, f_second.gate)
 
-    # C0 gates meet in Metal2, with vias outside their contacts
-    step = _grid_up(contact_half + rules["M1.c1"] + rules["V1.a"] / 2 + rules["V1.c1"], grid)
-    via_left, via_right = snap(first_gates[0] - step), snap(first_gates[1] + step)
-    for x in (via_left, via_right):
-        paint.via(x, gate_track, f_first.gate)
-    paint.metal1(via_left, gate_track - via_pad_half, first_gates[0], gate_track + via_pad_half,
-                 f_first.gate)
-    paint.metal1(first_gates[1], gate_track - via_pad_half, via_right, gate_track + via_pad_half,
-                 f_first.gate)
-    paint.metal2_run(via_left, via_right, gate_track, f_first.gate)
+    # C1 contact between the strips, on a strap like a diffusion column
+    middle = snap((columns[2] + columns[3]) / 2)
+    paint.gate(middle, join_bottom, nmos_contact)
+    paint.gate_contact(middle, nmos_contact, f_second.gate, metal=False)
+    paint.metal1(middle - wire_half, strap_bottom, middle + wire_half, strap_top, f_second.gate)
 
     # pMOS pair over the outputs
     pmos = [z_column, snap(z_column + pmos_pitch), snap(z_column + 2 * pmos_pitch)]
@@ -196,7 +192,7 @@ def draw(name, gate, template, ports):
 
     # Labels on Metal1, one a net
     places = [(nets[index], columns[index], nmos_contact) for index in range(6)]
-    places += [(f_first.gate, first_gates[0], gate_track), (f_second.gate, middle, gate_track)]
+    places += [(f_first.gate, first_gates[0], gate_track), (f_second.gate, middle, nmos_contact)]
     labelled = {"VDD", "VSS"}
     for net, x, y in places:
         if net not in labelled:

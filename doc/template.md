@@ -63,25 +63,27 @@ contact and a Metal1 strap. The parts of the cell are listed in the table below.
 
 | Part | Layers | Position |
 |------|--------|----------|
-| C1 gates | GatPoly joined under the nMOS row, one contact between the strips | gate track |
-| C0 gates | contacts at the outer gates, joined in Metal2 | gate track |
-| Pass sources shared by both strips (`dcvspg_xor2`) | Metal2 runs over the nMOS row | y = 0.85 and 1.26 um |
+| C1 gates | GatPoly joined under the nMOS row, contacted between the strips on a Metal1 strap | y = 1.14 um |
+| C0 gates | contacts at the outer gates, joined in Metal1 | gate track |
+| Pass sources shared by both strips (`dcvspg_xor2`) | Metal2 runs over the nMOS row | y = 0.825 and 1.235 um |
 | Z and Z_N | Metal1 risers from the nMOS drains into the pMOS drains | columns 2 and 5 |
 | pMOS driving Z | gate comes down into the gap and crosses to the Z_N riser in GatPoly | y = 1.65 um |
-| pMOS driving Z_N | gate contact under the pMOS row, Metal1 to the Z riser | y = 2.26 um |
+| pMOS driving Z_N | gate contact under the pMOS row, Metal1 to the Z riser | y = 2.26 um or lower |
 
-The pMOS strip has a pitch of 0.78 um so that a gate contact pad keeps M1.b from the drain riser
-beside it, and the two nMOS strips are 0.54 um apart so that the pMOS drains line up with the
-nMOS outputs. Which pass sources need a Metal2 run, and on which level, follows from the nets of
+The nMOS strips are 0.74 um apart (contact column to contact column), which leaves 0.44 um of
+field between them for the C1 contact (Cnt.e on both sides). The pMOS strip then has a pitch of
+0.88 um, so that its drains line up with the nMOS outputs, and a gate contact pad keeps more than
+M1.b from the drain riser beside it. Which pass sources need a Metal2 run, and on which level, follows from the nets of
 the network that `ebpass.passnet` gives the cell, so a change in the network shows in the layout
 and in LVS.
 
 ## 5. Pins and Metal2
 
-Pins are on Metal1: the diffusion straps of the pass sources, the pads on the gate track and
-the output risers. Pins joined inside the cell in Metal2 list the Metal2 run in their LEF port
-as well. The Metal2 runs are horizontal and lie below y = 1.37 um, so a vertical Metal2 route
-can cross a cell only above that height. The pins are not aligned to the Metal2 tracks, because
+Pins are on Metal1: the diffusion straps of the pass sources, the C1 strap, the C0 run on the
+gate track and the output risers. `dcvspg_mux2` uses no Metal2. In `dcvspg_xor2` the pass
+sources A and A_N each appear in both strips and are joined by a horizontal Metal2 run below
+y = 1.34 um, which the LEF lists in the pin's port. A vertical Metal2 route can cross that cell
+only above this height. The pins are not aligned to the Metal2 tracks, because
 the contacted pitch (0.51 um) differs from the site width (0.48 um). Router access to them is
 proven only once a routed block is built, and until then it is an open item in the pending list.
 
