@@ -12,9 +12,13 @@ OUT      = build/cells
 GDS      = $(CELLS:%=$(OUT)/%.gds)
 SOURCES  = $(shell find src -name '*.py' -o -name '*.toml') cells/*/*.cdl
 
-.PHONY: all cells views check drc lvs signoff test pending clean
+.PHONY: all install cells views check drc lvs signoff test pending clean
 
-all: cells signoff
+all: install cells signoff
+
+# Python packages from PyPI; the EDA tools and the PDK come with the machine
+install:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore gdstk klayout pytest
 
 # ------------------------------------------------------------------------------
 # Library

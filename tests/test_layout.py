@@ -132,6 +132,18 @@ def test_drawn_twice_alike(name):
 # ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("name", library.CELLS)
+def test_signal_pins_cross_a_metal1_track(drawn, name):
+    layout, _ = drawn[name]
+    tracks = row_template.build().tracks
+    for pin in layout.pins:
+        if pin in ("VDD", "VSS"):
+            continue
+        shapes = [shape for shape in layout.on("Metal1") if shape.net == pin]
+        crossed = [y for y in tracks for shape in shapes if shape.y0 <= y <= shape.y1]
+        assert crossed, f"pin {pin} of {name} crosses no Metal1 track"
+
+
+@pytest.mark.parametrize("name", library.CELLS)
 def test_ports_are_labelled_pins(drawn, name):
     layout, _ = drawn[name]
     ports = library.ports(name)

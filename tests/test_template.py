@@ -95,6 +95,12 @@ def expected(table):
         "nwell_top":       height + tie + rule["NW.e"],
         "contacted_pitch": rule["Gat.a"] + 2 * rule["Cnt.f"] + rule["Cnt.a"],
     }
+
+    # straps clear the gate-track wire, and two Metal2 levels one Metal2 pitch apart
+    strap_bottom = TRACK + rule["M1.a"] / 2 + rule["M1.b"]
+    first_level = strap_bottom + rule["V1.a"] / 2 + rule["V1.c1"]
+    second_level = first_level + rule["V1.a"] + 2 * rule["M2.c"] + rule["M2.b"]
+    numbers.update(strap_bottom=strap_bottom, metal2_low=first_level, metal2_high=second_level)
     nwell_window = (nmos_top + rule["NW.d"], pmos_bottom - rule["NW.c"])
     return numbers, nwell_window
 
@@ -115,6 +121,8 @@ def test_packaged_template():
     assert (row.psd_bottom, row.psd_top) == pytest.approx((2.18, 3.18), abs=1e-9)
     assert row.contacted_pitch == pytest.approx(0.51, abs=1e-9)
     assert 1.60 - 1e-9 <= row.nwell_bottom <= 2.17 + 1e-9
+    assert row.strap_bottom == pytest.approx(0.68, abs=1e-9)
+    assert row.metal2_levels == pytest.approx((0.825, 1.235), abs=1e-9)
 
 
 def test_tracks():
@@ -147,6 +155,7 @@ EDITS = {
     "tie enclosures":        {"Cnt_c": 0.08, "pSD_c1": 0.05},
     "NWell overhang":        {"NW_e": 0.30},
     "gate pitch":            {"Gat_a": 0.15, "Cnt_f": 0.12},
+    "Metal2 pitch":          {"M2_b": 0.25, "V1_c1": 0.06},
 }
 
 
@@ -156,6 +165,8 @@ def test_template_follows_rules(changes):
     row = template.build(table)
     numbers, (low, high) = expected(table)
 
+    levels = (numbers.pop("metal2_low"), numbers.pop("metal2_high"))
+    assert row.metal2_levels == pytest.approx(tuple(map(float, levels)), abs=1e-9)
     for name, value in numbers.items():
         assert getattr(row, name) == pytest.approx(float(value), abs=1e-9), name
 

@@ -105,8 +105,7 @@ def draw(name, gate, template, ports):
     gate_track = template.gate_track
     nmos_bottom, nmos_top = template.nmos_bottom, template.nmos_top
     pmos_bottom, pmos_top = template.pmos_bottom, template.pmos_top
-    via_pad_half = rules["V1.a"] / 2 + rules["V1.c"]
-    strap_bottom = snap(gate_track + wire_half + rules["M1.b"])
+    strap_bottom = template.strap_bottom
     nmos_contact = snap(nmos_top - diffusion_end)
     pmos_contact = snap(pmos_top - diffusion_end)
     endcap_top = snap(nmos_top + rules["Gat.c"])
@@ -131,9 +130,7 @@ def draw(name, gate, template, ports):
 
     # Metal2 joins of the pass sources
     sources = [(columns[i], nets[i]) for i in (0, 2, 3, 5)]
-    level_low = snap(strap_bottom + rules["V1.a"] / 2 + rules["V1.c1"])
-    level_high = snap(level_low + 2 * (rules["V1.a"] / 2 + rules["M2.c"]) + rules["M2.b"])
-    joins = _join_levels(sources, (level_low, level_high))
+    joins = _join_levels(sources, template.metal2_levels)
     reach = {x: strap_top for x in columns}
     for level, low, high, net in joins:
         paint.metal2_run(low, high, level, net)

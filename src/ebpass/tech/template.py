@@ -55,6 +55,8 @@ class Template:
     psd_top:          float
     psd_overhang:     float
     contacted_pitch:  float
+    strap_bottom:     float
+    metal2_levels:    tuple
 
     @property
     def tracks(self):
@@ -105,9 +107,16 @@ def build(rules=None):
     nwell_top = _grid(height + tie_activ_half + nwell_overhang, grid)
 
     contacted_pitch = _grid(rules["Gat.a"] + 2 * rules["Cnt.f"] + rules["Cnt.a"], grid)
+
+    # Metal1 straps start clear of the gate track, Metal2 runs sit on Via1 over them
+    strap_bottom = _grid(gate_track + rules["M1.a"] / 2 + rules["M1.b"], grid)
+    level_low = _grid(strap_bottom + rules["V1.a"] / 2 + rules["V1.c1"], grid)
+    metal2_pitch = rules["V1.a"] + 2 * rules["M2.c"] + rules["M2.b"]
+    metal2_levels = (level_low, _grid(level_low + metal2_pitch, grid))
     psd_overhang = rules["pSD.c1"]
 
     return Template(rules, height, SITE_WIDTH, TRACK_PITCH, RAIL_WIDTH, rail_limit,
                     tie_activ_half, tie_psd_half, gate_track, nmos_bottom, nmos_top,
                     pmos_bottom, pmos_top, nwell_bottom, nwell_top, nwell_overhang,
-                    psd_bottom, psd_top, psd_overhang, contacted_pitch)
+                    psd_bottom, psd_top, psd_overhang, contacted_pitch, strap_bottom,
+                    metal2_levels)

@@ -22,17 +22,21 @@ The tool is used through the four commands below.
 | `ebpass synth --vars A,B,C,D --minterms 0,2,3,5,7,8,9,10,11,13,15 --style bts` | pass function of a truth table in BTS or minimal (`--style minimal`) form, with transistor count and worst-case stack height |
 | `ebpass cell dcvspg_xor2 --drive 1 --out build/cells` | GDS, LEF and Verilog of one cell |
 | `ebpass macro lu8 --bits 8 --out build/lu8` | the lu8 macro and its block LEF |
+| `ebpass check` | switch-level proof of every cell network against its truth table |
+| `ebpass site --out build/cells` | the site LEF of the row |
 | `make drc lvs char block` | sign-off steps on the built library |
 
 At this stage `ebpass cell` builds `dcvspg_xor2` and `dcvspg_mux2` at drive 1. `ebpass synth`
-and `ebpass macro` are not built yet. The make targets of this stage are `cells`, `drc`, `lvs`
-and `test`, and `char` and `block` come with characterisation and the macro. An unknown cell or
+and `ebpass macro` are not built yet. The make targets of this stage are `cells`, `drc`, `lvs`,
+`views` (copies the built LEF and Verilog into `lef/` and `verilog/`) and `test`, and `char` and
+`block` come with characterisation and the macro. An unknown cell or
 drive, or an output folder that cannot be written, gives one line on stderr and exit status 2,
 and nothing is left half-written.
 
 ## 3. Set-up
 
-On a fresh machine the library is built and signed off with
+On a fresh machine the Python packages (gdstk, klayout and pytest) are installed and the library
+is built and signed off with
 
     make
 

@@ -23,6 +23,8 @@ The row is described by the items in the table below.
 | pMOS row | Activ from y = 2.48 um to 2.88 um (w = 0.40 um) | pSD.i, pSD.d1 |
 | Gate track | y = 0.42 um, gate contacts of the nMOS row | Cnt.e, Gat.d |
 | Contacted pitch | 0.51 um | Gat.a, Cnt.f, Cnt.a |
+| Metal1 straps | start at y = 0.68 um, clear of a wire on the gate track | M1.a, M1.b |
+| Cell Metal2 | horizontal runs on y = 0.825 and 1.235 um only | V1.a, V1.c1, M2.c, M2.b |
 | Devices | `sg13_lv_nmos` and `sg13_lv_pmos`, l = 0.13 um, straight vertical GatPoly | Gat.a |
 
 The rail width follows from a Via1 landing on the first inner track. A Via1 of 0.19 um with
@@ -68,7 +70,7 @@ contact and a Metal1 strap. The parts of the cell are listed in the table below.
 | Pass sources shared by both strips (`dcvspg_xor2`) | Metal2 runs over the nMOS row | y = 0.825 and 1.235 um |
 | Z and Z_N | Metal1 risers from the nMOS drains into the pMOS drains | columns 2 and 5 |
 | pMOS driving Z | gate comes down into the gap and crosses to the Z_N riser in GatPoly | y = 1.65 um |
-| pMOS driving Z_N | gate contact under the pMOS row, Metal1 to the Z riser | y = 2.26 um or lower |
+| pMOS driving Z_N | gate contact under the pMOS row, Metal1 to the Z riser | y = 2.215 um |
 
 The nMOS strips are 0.74 um apart (contact column to contact column), which leaves 0.44 um of
 field between them for the C1 contact (Cnt.e on both sides). The pMOS strip then has a pitch of
@@ -80,7 +82,8 @@ and in LVS.
 ## 5. Pins and Metal2
 
 Pins are on Metal1: the diffusion straps of the pass sources, the C1 strap, the C0 run on the
-gate track and the output risers. `dcvspg_mux2` uses no Metal2. In `dcvspg_xor2` the pass
+gate track and the output risers. Every signal pin crosses at least one Metal1 track
+(y = 0.42 um to 2.94 um in steps of 0.42 um), where the router can land a Via1. `dcvspg_mux2` uses no Metal2. In `dcvspg_xor2` the pass
 sources A and A_N each appear in both strips and are joined by a horizontal Metal2 run below
 y = 1.34 um, which the LEF lists in the pin's port. A vertical Metal2 route can cross that cell
 only above this height. The pins are not aligned to the Metal2 tracks, because
