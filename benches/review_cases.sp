@@ -1,4 +1,4 @@
-* review_cases.sp  dcvspg_mux2 timing against the other output load and a resistive driver
+* review_cases.sp  Review cases 1 and 2 on dcvspg_mux2
 *
 * Cases 1 and 2 of the second plan review. Select is held low, so Z follows A and Z_N
 * follows A_N. Figures are delays from the input edge at vdd/2 to Z at vdd/2, in ps.
