@@ -5,10 +5,11 @@ ebpass design review
 1. Review
 =========
 
-The plan of ebpass (the ebpass architecture) was reviewed against the specification before
-any design work, for faults in ordinary operation, at limits, errors and mode changes, and
-against the budgets. Only faults that came with a failing case were kept, and the plan was fixed
-against each one. A later change to the architecture is reviewed in the same way and added here.
+The findings below come from a review of the plan (the ebpass architecture) against the
+specification, made before any design work, for faults in ordinary operation, at limits, errors
+and mode changes, and against the budgets. Only faults that came with a failing case were kept,
+and the plan was fixed against each one. A later change to the architecture gets the same kind of
+review, and its findings are added here.
 
 Severity is high where a sign-off run or a target of the specification would fail as planned, and
 medium where a figure or a budget would mislead.
