@@ -162,3 +162,10 @@ def test_changed_merge_order_fails(kit_copy):
          "tech_rules.merge(default_rules)", "default_rules.merge(tech_rules)")
     with pytest.raises(rules.DeckError, match="no longer merges"):
         rules.deck_values(kit_copy)
+
+
+def test_spacing_condition_read_from_deck(deck):
+    assert deck["M1.e.width"] == pytest.approx(0.30)
+    table = rules.load()
+    table["M1.e.width"] = 0.295
+    assert rules.compare(table, deck) == ["M1.e.width: table has 0.295, the deck applies 0.3"]

@@ -13,13 +13,12 @@ from ebpass.tech.template import TemplateError
 
 TRACK      = Fraction("0.42")
 TRACKS     = 8
-WIDE_LINE  = Fraction("0.30")
 NMOS_WIDTH = Fraction("0.65")
 PMOS_WIDTH = Fraction("0.40")
 
 USED = """
     grid V1.a V1.c M1.b Cnt.a Cnt.c Cnt.e pSD.c1 pSD.j pSD.d1 pSD.i
-    NW.c NW.d NW.e Gat.a Cnt.f
+    NW.c NW.d NW.e Gat.a Cnt.f M1.e.width
 """.split()
 
 
@@ -60,7 +59,7 @@ def expected(table):
     rail = Fraction(0)
     while True:
         wider = rail + 2 * grid
-        if wider > WIDE_LINE or via_pad_edge - wider / 2 < rule["M1.b"]:
+        if wider > rule["M1.e.width"] or via_pad_edge - wider / 2 < rule["M1.b"]:
             break
         rail = wider
 
@@ -182,7 +181,7 @@ def test_edits_reach_each_branch():
 
     assert number("nmos_bottom", Cnt_e=0.16) == number("nmos_bottom") + Fraction("0.02")
     assert number("nmos_bottom", pSD_j=0.50) == Fraction("0.68")
-    assert number("rail_limit", M1_b=0.10) == WIDE_LINE
+    assert number("rail_limit", M1_b=0.10) == Fraction("0.30")
     assert number("rail_limit", V1_c=0.005) == Fraction("0.28")
 
 
@@ -267,3 +266,14 @@ def test_table_file_without_rule_fails(tmp_path):
     assert "NW.d" not in table
     with pytest.raises((KeyError, TemplateError)):
         template.build(table)
+
+
+def test_rail_at_wide_line_threshold_builds():
+    row = template.build(packaged(M1_e_width=0.26))
+    assert row.rail_limit == pytest.approx(0.26, abs=1e-9)
+
+
+def test_rail_past_wide_line_threshold_fails():
+    # a threshold of 0.255 um makes the 0.26 um rail a wide line under M1.e
+    with pytest.raises(TemplateError):
+        template.build(packaged(M1_e_width=0.255))

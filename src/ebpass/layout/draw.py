@@ -2,7 +2,6 @@
 # draw.py  Contacts, vias, gates and the row frame
 # ------------------------------------------------------------------------------
 
-from ebpass.layout.geometry import snap
 
 
 class Painter:
@@ -119,7 +118,3 @@ class Painter:
     def activ(self, x0, y0, x1, y1):
         self.cell.add("Activ", x0, y0, x1, y1)
 
-
-def grid_up(value, grid=0.005):
-    steps = -(-round(value / grid, 6) // 1)
-    return snap(steps * grid)

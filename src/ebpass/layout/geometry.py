@@ -7,7 +7,9 @@ from pathlib import Path
 
 import gdstk
 
-GRID = 0.005
+from ebpass.tech import rules as rule_table
+
+GRID = rule_table.load()["grid"]
 
 # GDS layer and datatype of each SG13G2 drawing layer
 LAYERS = {

@@ -78,6 +78,9 @@ JSON_PATH = r"\$%s = \$%s \|\| File\.expand_path\(File\.join\(script_dir, '([^']
 JSON_MERGE = "merged_rules = tech_rules.merge(default_rules)"
 INCLUDE = re.compile(r"^# %include (\S+)", re.M)
 ASSIGN = re.compile(r"(\w+) = drc_rules\['(\w+)'\]")
+# conditions of a spacing rule, as M1_e_w (wider than) and M1_e_cr (parallel run)
+CONDITION = re.compile(r"drc_rules\['([A-Za-z0-9]+)_([a-z0-9]+)_(w|cr)'\]")
+CONDITIONS = {"w": "width", "cr": "run"}
 OUTPUT = re.compile(r"""\.output\(\s*(['"])(.+?)\1\s*,\s*"([^"]*)\"""")
 GRID_LINE = re.compile(r"^\s*GRID = (\d+(?:\.\d+)?)\.(nm|um)\b", re.M)
 LITERAL = re.compile(r"(?<![\w.)])(\d+(?:\.\d+)?)\.(um2|um|nm)\b")
@@ -157,6 +160,11 @@ def main_rules(text, rules):
                 value = number(rules.get(assigns[-1].group(2)))
         for name in rule_names(output.group(2), text):
             values[name] = value
+
+    for found in CONDITION.finditer(text):
+        rule, part, condition = found.groups()
+        key = f"{rule}_{part}_{condition}"
+        values[f"{rule}.{part}.{CONDITIONS[condition]}"] = number(rules.get(key))
 
     grid = GRID_LINE.search(text)
     if grid:

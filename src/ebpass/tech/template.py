@@ -14,7 +14,6 @@ SITE_NAME     = "ebpass_site"
 RAIL_WIDTH    = 0.26
 NMOS_WIDTH    = 0.65
 PMOS_WIDTH    = 0.40
-WIDE_METAL1   = 0.30
 
 
 class TemplateError(Exception):
@@ -74,7 +73,7 @@ def build(rules=None):
 
     # Rails and ties
     via_pad_half = rules["V1.a"] / 2 + rules["V1.c"]
-    rail_limit = min(WIDE_METAL1, 2 * (TRACK_PITCH - via_pad_half - rules["M1.b"]))
+    rail_limit = min(rules["M1.e.width"], 2 * (TRACK_PITCH - via_pad_half - rules["M1.b"]))
     rail_limit = _down(rail_limit, 2 * grid)
     if RAIL_WIDTH > rail_limit + 1e-9:
         raise TemplateError(f"rail of {RAIL_WIDTH} um breaks M1.b against a Via1 pad on the first "
