@@ -157,8 +157,8 @@ A second review read the specification and the plan and gave six cases, without 
 Cases 1 and 2 were then simulated on the extracted ``dcvspg_mux2`` by the review bench
 (``benches/review_cases.sp``, run by ``signoff run`` at typ_1p20V_25C and slow_1p08V_125C), and
 both hold. Cases 3 to 5 concern parts that are not built yet, and nothing has been simulated for
-them. Every case holds for the plan. A case that is not built yet stands as a row of signoff/pending, and its rule is
-carried by the stage that builds the part.
+them. Every case holds for the plan. A case that is not built yet stands as a row of
+signoff/pending, and its rule is carried by the stage that builds the part.
 
 The cases and their status are given in the table below.
 

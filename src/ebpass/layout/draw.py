@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 
 
-
 class Painter:
     """Draws on one CellLayout with sizes taken from the rule table."""
 

@@ -10,15 +10,11 @@
 
 from ebpass.layout.draw import Painter
 from ebpass.layout.geometry import CellLayout, Pin, snap
+from ebpass.tech.template import up
 
 
 class RecipeError(Exception):
     pass
-
-
-def _grid_up(value, grid):
-    steps = -(-round(value / grid, 6) // 1)
-    return snap(steps * grid)
 
 
 def _single_controls(network):
@@ -70,7 +66,7 @@ def draw(name, gate, template, ports):
     # strips far enough apart for the C1 contact between them
     between = max(2 * rules["Cnt.e"] + rules["Cnt.a"], 2 * (poly_pad + rules["Gat.d"]),
                   rules["Act.b"])
-    strip_gap = snap(2 * diffusion_end + _grid_up(between, grid))
+    strip_gap = snap(2 * diffusion_end + up(between, grid))
 
     # pMOS drains over the outputs; the pitch must keep a gate pad clear of its riser
     pmos_pitch = snap(pitch + strip_gap / 2)
@@ -79,7 +75,7 @@ def draw(name, gate, template, ports):
 
     # Columns
     span = snap(4 * pitch + strip_gap)
-    margin = _grid_up(diffusion_end + rules["Act.b"] / 2, grid)
+    margin = up(diffusion_end + rules["Act.b"] / 2, grid)
     sites = -(-round((span + 2 * margin) / template.site_width, 6) // 1)
     width = snap(sites * template.site_width)
     left = snap((width - span) / 2 / grid // 1 * grid)
@@ -115,7 +111,7 @@ def draw(name, gate, template, ports):
     # pads of the two pMOS gates sit diagonally, so the space is Euclidean
     across = pmos_pitch / 2 - 2 * poly_pad
     rise = max(0.0, (rules["Gat.b"] ** 2 - across ** 2) ** 0.5) if across < rules["Gat.b"] else 0.0
-    top_pad_bottom = _grid_up(cross_contact + poly_pad + rise, grid)
+    top_pad_bottom = up(cross_contact + poly_pad + rise, grid)
     top_contact = snap(top_pad_bottom + poly_pad)
     if top_contact + contact_half + rules["Cnt.e"] > pmos_bottom + 1e-9:
         raise RecipeError("cross-coupled gate contact comes within Cnt.e of the pMOS row")

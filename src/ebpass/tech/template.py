@@ -24,7 +24,7 @@ def _grid(value, grid):
     return round(round(value / grid) * grid, 4)
 
 
-def _up(value, grid):
+def up(value, grid):
     return round(math.ceil(round(value / grid, 6)) * grid, 4)
 
 
@@ -85,7 +85,7 @@ def build(rules=None):
 
     # nMOS row above the gate contact track
     gate_track = TRACK_PITCH
-    nmos_bottom = _up(max(gate_track + rules["Cnt.a"] / 2 + rules["Cnt.e"],
+    nmos_bottom = up(max(gate_track + rules["Cnt.a"] / 2 + rules["Cnt.e"],
                           tie_psd_half + rules["pSD.j"]), grid)
     nmos_top = _grid(nmos_bottom + NMOS_WIDTH, grid)
 
