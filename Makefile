@@ -12,7 +12,7 @@ OUT      = build/cells
 GDS      = $(CELLS:%=$(OUT)/%.gds)
 SOURCES  = $(shell find src -name '*.py' -o -name '*.toml') cells/*/*.cdl
 
-.PHONY: all install cells views check drc lvs signoff test pending clean
+.PHONY: all install cells views check synth-speed drc lvs signoff test pending clean
 
 all: install cells signoff
 
@@ -40,6 +40,10 @@ views: cells
 
 check:
 	$(EBPASS) check
+
+# not a test: prints run times, which depend on the machine
+synth-speed:
+	PYTHONPATH=src $(PYTHON) benches/synth_speed.py
 
 # ------------------------------------------------------------------------------
 # Sign-off

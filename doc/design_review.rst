@@ -101,7 +101,8 @@ given in the table below.
      - high
      - The switch-level evaluation rejects two sources of different value joined on any vector,
        don't-cares included, and the cover search carries the same constraint.
-     - Switch-level evaluation tests (stage 1). The case itself goes into tests/cases in stage 2.
+     - Switch-level evaluation tests (stage 1), and the case in tests/cases, which both forms of
+       ``ebpass synth`` must solve without the joined cover (stage 2).
    * - R6
      - A DCVSPG output that drives a pass input of another cell discharges its load through that
        cell's pass transistor, a resistance that no Liberty arc holds, so lu8's timing and power

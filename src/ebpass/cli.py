@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import json
 import shutil
 import sys
 import tempfile
@@ -11,6 +12,8 @@ from pathlib import Path
 from ebpass.layout import library
 from ebpass.layout.pair import RecipeError
 from ebpass.passnet import CELLS as NETWORKS
+from ebpass.passnet import TruthTable, synth
+from ebpass.passnet.cover import NODE_LIMIT
 from ebpass.tech import template as row_template
 from ebpass.tech.rules import RuleTableError
 from ebpass.tech.template import TemplateError
@@ -124,6 +127,57 @@ def check_command(arguments):
         raise CheckFailed(f"{len(failed)} of {len(library.CELLS)} cells fail: {', '.join(failed)}")
 
 
+def _names(text):
+    names = [name.strip() for name in text.split(",")]
+    if "" in names:
+        raise UsageError(f"--vars {text!r} holds an empty variable name")
+    return tuple(names)
+
+
+def _numbers(option, text):
+    if not text.strip():
+        return ()
+    numbers = []
+    for item in text.split(","):
+        try:
+            numbers.append(int(item.strip(), 10))
+        except ValueError:
+            raise UsageError(f"{option} {item.strip()!r} is not an integer") from None
+    return tuple(numbers)
+
+
+def _count(text):
+    try:
+        value = int(text, 10)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{value} is below 1")
+    return value
+
+
+def synth_command(arguments):
+    variables = _names(arguments.vars)
+    if len(variables) > synth.MAX_VARIABLES:
+        raise UsageError(f"{len(variables)} variables in --vars; synth takes at most "
+                         f"{synth.MAX_VARIABLES}")
+    try:
+        table = TruthTable(variables, _numbers("--minterms", arguments.minterms),
+                           _numbers("--dontcares", arguments.dontcares))
+    except ValueError as error:
+        raise UsageError(str(error)) from None
+
+    styles = synth.STYLES if arguments.style == "both" else (arguments.style,)
+    forms = synth.synthesise(table, styles, arguments.node_limit)
+    if arguments.json:
+        print(json.dumps(synth.record(table, forms), indent=2))
+    else:
+        print(synth.report(table, forms))
+    failed = [form.style for form in forms if not form.passed]
+    if failed:
+        raise CheckFailed(f"{' and '.join(failed)} form fails the switch-level proof")
+
+
 def parser():
     top = Parser(prog="ebpass", description="Differential pass-gate cells for IHP SG13G2")
     commands = top.add_subparsers(dest="command", required=True, parser_class=Parser)
@@ -136,6 +190,16 @@ def parser():
 
     check = commands.add_parser("check", help="switch-level proof of every cell network")
     check.set_defaults(run=check_command)
+
+    synthesis = commands.add_parser("synth", help="pass functions of a truth table")
+    synthesis.add_argument("--vars", required=True, help="variables, most significant first")
+    synthesis.add_argument("--minterms", required=True)
+    synthesis.add_argument("--dontcares", default="")
+    synthesis.add_argument("--style", choices=("bts", "minimal", "both"), default="both")
+    synthesis.add_argument("--node-limit", type=_count, default=NODE_LIMIT,
+                           help="branch-and-bound nodes of the minimal search")
+    synthesis.add_argument("--json", action="store_true")
+    synthesis.set_defaults(run=synth_command)
 
     site = commands.add_parser("site", help="write the site LEF")
     site.add_argument("--out", required=True)

@@ -10,12 +10,13 @@ from ebpass.passnet.evaluate import (STACK_LIMIT, Evaluation, VectorState, evalu
 from ebpass.passnet.expression import (ONE, ZERO, Constant, Literal, PassFunction, Term,
                                        parse_function)
 from ebpass.passnet.network import VDD, VSS, Network, Switch, transistor_count
+from ebpass.passnet.synth import MAX_VARIABLES, Form, synthesise
 from ebpass.passnet.table import TruthTable
 
 __all__ = [
-    "CELLS", "Case", "CaseError", "Cell", "Constant", "DcvspgGate", "Evaluation",
-    "GateEvaluation", "Literal", "NMOS", "Network", "ONE", "PMOS", "PassFunction",
-    "STACK_LIMIT", "Switch", "Term", "TruthTable", "VDD", "VSS", "VectorState", "ZERO",
-    "dcvspg", "evaluate", "parse_function", "read_case", "solve", "stack_rule_failures",
-    "transistor_count",
+    "CELLS", "Case", "CaseError", "Cell", "Constant", "DcvspgGate", "Evaluation", "Form",
+    "GateEvaluation", "Literal", "MAX_VARIABLES", "NMOS", "Network", "ONE", "PMOS",
+    "PassFunction", "STACK_LIMIT", "Switch", "Term", "TruthTable", "VDD", "VSS", "VectorState",
+    "ZERO", "dcvspg", "evaluate", "parse_function", "read_case", "solve", "stack_rule_failures",
+    "synthesise", "transistor_count",
 ]

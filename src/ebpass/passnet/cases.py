@@ -13,6 +13,8 @@ SECTIONS = {
     "table":  {"variables", "minterms", "dontcares"},
     "cover":  {"function"},
     "expect": {"passed", "failing"},
+    "synth":  {"bts_transistors", "bts_stack", "minimal_transistors", "minimal_stack",
+               "minimal_proved"},
 }
 
 
@@ -28,6 +30,7 @@ class Case:
     function: object = None
     passed:   bool | None = None
     failing:  tuple | None = None
+    synth:    dict | None = None
 
 
 def read_case(path):
@@ -85,4 +88,14 @@ def read_case(path):
             raise CaseError(f"{path}: [expect] failing must be a list of minterm numbers")
         failing = tuple(failing)
 
-    return Case(path.stem, path, truth, function, passed, failing)
+    synth = None
+    if "synth" in data:
+        synth = dict(data["synth"])
+        for key, value in synth.items():
+            kind = bool if key == "minimal_proved" else int
+            if not isinstance(value, kind) or (kind is int and (isinstance(value, bool)
+                                                                or value < 0)):
+                raise CaseError(f"{path}: [synth] {key} must be "
+                                f"{'true or false' if kind is bool else 'a count'}")
+
+    return Case(path.stem, path, truth, function, passed, failing, synth)

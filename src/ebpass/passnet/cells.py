@@ -5,7 +5,7 @@
 from dataclasses import dataclass, field
 
 from ebpass.passnet.dcvspg import dcvspg
-from ebpass.passnet.expression import parse_function
+from ebpass.passnet.synth import synthesise
 from ebpass.passnet.table import TruthTable
 
 
@@ -14,10 +14,12 @@ class Cell:
     name:     str
     logic:    str
     table:    object
-    function: object
+    style:    str
+    function: object = field(init=False)
     gate:     object = field(init=False)
 
     def __post_init__(self):
+        self.function = synthesise(self.table, (self.style,))[0].function
         self.gate = dcvspg(self.function, self.table)
 
     @property
@@ -25,15 +27,12 @@ class Cell:
         return self.table.variables
 
 
-def _cell(name, logic, variables, rule, function):
-    table = TruthTable.from_function(variables, rule)
-    return Cell(name, logic, table, parse_function(function, variables))
+def _cell(name, logic, variables, rule, style):
+    return Cell(name, logic, TruthTable.from_function(variables, rule), style)
 
 
 # The layout recipes read their transistors from these gates, never the CDL.
 CELLS = {cell.name: cell for cell in (
-    _cell("dcvspg_xor2", "Z = A xor B",  ("A", "B"),      lambda a, b: a ^ b,
-          "B'(A) + B(A')"),
-    _cell("dcvspg_mux2", "Z = S ? B : A", ("S", "A", "B"), lambda s, a, b: b if s else a,
-          "S'(A) + S(B)"),
+    _cell("dcvspg_xor2", "Z = A xor B",  ("A", "B"),      lambda a, b: a ^ b,             "bts"),
+    _cell("dcvspg_mux2", "Z = S ? B : A", ("S", "A", "B"), lambda s, a, b: b if s else a, "bts"),
 )}

@@ -92,3 +92,33 @@ class TruthTable:
 
     def complement(self):
         return TruthTable(self.variables, self.zeros, self.dontcares)
+
+    # Vector sets as integers, bit i for minterm i
+
+    @property
+    def full_mask(self):
+        return (1 << self.size) - 1
+
+    @property
+    def ones_mask(self):
+        return _mask(self.minterms)
+
+    @property
+    def dontcare_mask(self):
+        return _mask(self.dontcares)
+
+    @property
+    def zeros_mask(self):
+        return self.full_mask & ~self.ones_mask & ~self.dontcare_mask
+
+    def variable_mask(self, position):
+        """Vectors on which the variable at position is 1."""
+        shift = len(self.variables) - 1 - position
+        return _mask(index for index in range(self.size) if (index >> shift) & 1)
+
+
+def _mask(indices):
+    mask = 0
+    for index in indices:
+        mask |= 1 << index
+    return mask

@@ -15,3 +15,11 @@ function = "A(C) + B(C')"
 [expect]
 passed  = false
 failing = [6, 7]
+
+# the search must avoid the cover above
+[synth]
+bts_transistors     = 2
+bts_stack           = 1
+minimal_transistors = 2
+minimal_stack       = 1
+minimal_proved      = true

@@ -19,19 +19,26 @@ The tool is used through the four commands below.
 
 | Command | Purpose |
 |---------|---------|
-| `ebpass synth --vars A,B,C,D --minterms 0,2,3,5,7,8,9,10,11,13,15 --style bts` | pass function of a truth table in BTS or minimal (`--style minimal`) form, with transistor count and worst-case stack height |
+| `ebpass synth --vars A,B,C,D --minterms 0,2,3,5,7,8,9,10,11,13,15 --style both` | pass function of a truth table in BTS and minimal form (`--style bts` or `minimal` for one), with transistor counts, stack heights and the switch-level proof (`--json` for tools) |
 | `ebpass cell dcvspg_xor2 --drive 1 --out build/cells` | GDS, LEF and Verilog of one cell |
 | `ebpass macro lu8 --bits 8 --out build/lu8` | the lu8 macro and its block LEF |
 | `ebpass check` | switch-level proof of every cell network against its truth table |
 | `ebpass site --out build/cells` | the site LEF of the row |
 | `make drc lvs char block` | sign-off steps on the built library |
 
-At this stage `ebpass cell` builds `dcvspg_xor2` and `dcvspg_mux2` at drive 1. `ebpass synth`
-and `ebpass macro` are not built yet. The make targets of this stage are `cells`, `drc`, `lvs`,
-`views` (copies the built LEF and Verilog into `lef/` and `verilog/`) and `test`, and `char` and
-`block` come with characterisation and the macro. An unknown cell or
-drive, or an output folder that cannot be written, gives one line on stderr and exit status 2,
-and nothing is left half-written.
+At this stage `ebpass cell` builds `dcvspg_xor2` and `dcvspg_mux2` at drive 1, and their networks
+are the BTS forms that `ebpass synth` gives for their tables. `ebpass macro` is not built yet.
+The make targets of this stage are `cells`, `drc`, `lvs`, `views` (copies the built LEF and
+Verilog into `lef/` and `verilog/`), `synth-speed` (run times of synth on fixed-seed random
+tables) and `test`, and `char` and `block` come with characterisation and the macro. An unknown
+cell or drive, a bad truth table, or an output folder that cannot be written, gives one line on
+stderr and exit status 2, and nothing is left half-written.
+
+`ebpass synth` takes up to 8 variables, the first being the most significant bit of the minterm
+number. The minimal search stops after `--node-limit` nodes (100000 by default) and then prints
+its cover as "best found, not proved minimal". A form that fails the switch-level proof gives
+exit status 1. The method and the recomputed examples of the Radhakrishnan paper are in
+doc/radhakrishnan.md.
 
 ## 3. Set-up
 
