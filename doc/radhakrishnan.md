@@ -126,16 +126,17 @@ not built yet.
 
 The bench `benches/synth_speed.py` runs both forms on fixed-seed random tables (seed 1, five
 tables of each size, each vector a 1 at even odds, no don't-cares) with the default node limit.
-The figures below come from one run of `make synth-speed` on the 8-core development machine.
+The figures below come from one run of `make synth-speed` at commit 2485111, on the 8-core
+development machine with nothing else running.
 
 | Variables | Form | Mean time | Longest | Mean transistors of f | Worst stack | Proved minimal |
 |-----------|------|-----------|---------|-----------------------|-------------|----------------|
-| 4 | BTS | 0.001 s | 0.001 s | 6.8 | 3 | |
-| 4 | minimal | 0.002 s | 0.002 s | 8.8 | 3 | 5 of 5 |
-| 6 | BTS | 0.012 s | 0.016 s | 30.8 | 5 | |
-| 6 | minimal | 3.90 s | 5.93 s | 59.8 | 5 | 0 of 5 |
-| 8 | BTS | 0.109 s | 0.114 s | 121.2 | 7 | |
-| 8 | minimal | 11.0 s | 17.4 s | 344.0 | 7 | 0 of 5 |
+| 4 | BTS | 0.002 s | 0.002 s | 6.8 | 3 | |
+| 4 | minimal | 0.002 s | 0.003 s | 8.8 | 3 | 5 of 5 |
+| 6 | BTS | 0.013 s | 0.016 s | 30.8 | 5 | |
+| 6 | minimal | 4.61 s | 7.16 s | 59.8 | 5 | 0 of 5 |
+| 8 | BTS | 0.171 s | 0.174 s | 121.2 | 7 | |
+| 8 | minimal | 11.0 s | 18.6 s | 344.0 | 7 | 0 of 5 |
 
 Both forms stay well under a second at 4 variables and under a minute at 8. Above 5 variables the
 minimal search stops at its node limit, so its covers are printed as best found. The flat covers
