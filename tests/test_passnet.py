@@ -316,6 +316,10 @@ def test_missing_case_file(tmp_path):
     ("[table]\nvariables = [\"A\"]\nminterms = [1]\nmaxterms = [0]", "unknown key maxterms"),
     ("[cover]\nfunction = \"A(1)\"", "no \\[table\\]"),
     ("[table]\nvariables = [\"A\"]\nminterms = [1]\n[expect]\npassed = \"no\"", "passed must be"),
+    ("[table]\nvariables = [\"A\"]\nminterms = [1]\n[synth]\nbts_stack = -1", "bts_stack must be a count"),
+    ("[table]\nvariables = [\"A\"]\nminterms = [1]\n[synth]\nbts_stack = true", "bts_stack must be a count"),
+    ("[table]\nvariables = [\"A\"]\nminterms = [1]\n[synth]\nminimal_proved = 1", "minimal_proved must be true"),
+    ("[table]\nvariables = [\"A\"]\nminterms = [1]\n[synth]\nbts_depth = 1", "unknown key bts_depth"),
 ])
 def test_garbled_case_file(tmp_path, text, message):
     path = tmp_path / "garbled.toml"

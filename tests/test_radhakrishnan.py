@@ -43,8 +43,10 @@ def count_tables(text):
             continue
         variables, minterms = COMMAND.findall(before)[-1]
         table = TruthTable(tuple(variables.split(",")), tuple(map(int, minterms.split(","))))
+        section = re.findall(r"^## \d+\. (.+)$", before, re.MULTILINE)[-1]
         for row in rows:
-            found.append((table, dict(zip(header, row))))
+            row = dict(zip(header, row))
+            found.append(pytest.param(table, row, id=f"{section}, {row['Form']}"))
     return found
 
 
@@ -87,8 +89,7 @@ def test_every_example_has_its_table():
     assert len(COUNT_ROWS) == 3 + 5 + 4
 
 
-@pytest.mark.parametrize("table, row", COUNT_ROWS, ids=lambda value: getattr(value, "get",
-                                                                              lambda key: "")("Form"))
+@pytest.mark.parametrize("table, row", COUNT_ROWS)
 def test_count_row(table, row):
     function = parse_function(row["Pass function"].strip("`"), table.variables)
     written, total = hand_total(row["Hand count"])

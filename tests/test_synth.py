@@ -313,6 +313,8 @@ BAD_SYNTH = {
     "negative minterm":   ["--vars", "A,B", "--minterms", "-1"],
     "garbled minterm":    ["--vars", "A,B", "--minterms", "1,x"],
     "fractional minterm": ["--vars", "A,B", "--minterms", "1.5"],
+    "underscore minterm": ["--vars", "A,B", "--minterms", "1_0"],
+    "garbled dontcare":   ["--vars", "A,B", "--minterms", "1", "--dontcares", "2,,3"],
     "minterm also dc":    ["--vars", "A,B", "--minterms", "1,2", "--dontcares", "2"],
     "repeated minterm":   ["--vars", "A,B", "--minterms", "1,1"],
     "nine variables":     ["--vars", "A,B,C,D,E,F,G,H,J", "--minterms", "1"],

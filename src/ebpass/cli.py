@@ -4,6 +4,7 @@
 
 import argparse
 import json
+import re
 import shutil
 import sys
 import tempfile
@@ -139,10 +140,10 @@ def _numbers(option, text):
         return ()
     numbers = []
     for item in text.split(","):
-        try:
-            numbers.append(int(item.strip(), 10))
-        except ValueError:
-            raise UsageError(f"{option} {item.strip()!r} is not an integer") from None
+        item = item.strip()
+        if not re.fullmatch(r"-?[0-9]+", item):
+            raise UsageError(f"{option} {item!r} is not an integer")
+        numbers.append(int(item))
     return tuple(numbers)
 
 
