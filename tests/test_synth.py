@@ -337,7 +337,7 @@ def test_synth_bad_input(capsys, arguments):
 
 def test_nine_variables_message(capsys):
     _, _, errors = run(capsys, "synth", *BAD_SYNTH["nine variables"][:2], "--minterms", "1")
-    assert errors == "ebpass: 9 variables in --vars; synth takes at most 8\n"
+    assert errors == "ebpass: 9 variables; synth takes at most 8\n"
 
 
 def test_eight_variables_accepted(capsys):

@@ -159,10 +159,8 @@ def _count(text):
 
 def synth_command(arguments):
     variables = _names(arguments.vars)
-    if len(variables) > synth.MAX_VARIABLES:
-        raise UsageError(f"{len(variables)} variables in --vars; synth takes at most "
-                         f"{synth.MAX_VARIABLES}")
     try:
+        synth.check_size(variables)
         table = TruthTable(variables, _numbers("--minterms", arguments.minterms),
                            _numbers("--dontcares", arguments.dontcares))
     except ValueError as error:

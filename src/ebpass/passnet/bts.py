@@ -4,7 +4,7 @@
 
 from dataclasses import dataclass
 
-from ebpass.passnet.expression import ONE, ZERO, Literal, PassFunction, Term
+from ebpass.passnet.expression import Literal, PassFunction, Term
 
 
 @dataclass(frozen=True)
@@ -41,6 +41,7 @@ class _Search:
         self.zeros     = table.zeros_mask
         self.highs     = [table.variable_mask(position) for position in range(len(self.variables))]
         self.full      = table.full_mask
+        self.values    = table.pass_values()
         self.memo      = {}
 
     def cube_mask(self, cube):
@@ -53,18 +54,10 @@ class _Search:
     def leaf(self, cube):
         mask = self.cube_mask(cube)
         ones, zeros = self.ones & mask, self.zeros & mask
-        if not ones:
-            return ZERO
-        if not zeros:
-            return ONE
-        for position, bit in enumerate(cube):
-            if bit is not None:
-                continue
-            high = self.highs[position]
-            if not ones & ~high and not zeros & high:
-                return Literal(self.variables[position])
-            if not ones & high and not zeros & ~high:
-                return Literal(self.variables[position], False)
+        for value, high in self.values:
+            fixed = isinstance(value, Literal) and cube[self.variables.index(value.name)] is not None
+            if not fixed and not ones & ~high and not zeros & high:
+                return value
         return None
 
     def best(self, cube):

@@ -4,7 +4,6 @@
 
 from dataclasses import dataclass, field
 
-from ebpass.passnet.dcvspg import dcvspg
 from ebpass.passnet.synth import synthesise
 from ebpass.passnet.table import TruthTable
 
@@ -19,8 +18,8 @@ class Cell:
     gate:     object = field(init=False)
 
     def __post_init__(self):
-        self.function = synthesise(self.table, (self.style,))[0].function
-        self.gate = dcvspg(self.function, self.table)
+        form = synthesise(self.table, (self.style,))[0]
+        self.function, self.gate = form.function, form.gate
 
     @property
     def variables(self):

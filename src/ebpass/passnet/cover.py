@@ -5,7 +5,7 @@
 import math
 from dataclasses import dataclass
 
-from ebpass.passnet.expression import ONE, ZERO, Literal, PassFunction, Term
+from ebpass.passnet.expression import ZERO, Literal, PassFunction, Term
 
 NODE_LIMIT = 100000
 
@@ -51,15 +51,6 @@ class Implicant:
         return bool(self.dc_high & low or self.dc_low & high)
 
 
-def pass_values(table):
-    """Every pass value with the vectors on which it is 1: 0, 1, then each literal."""
-    values = [(ZERO, 0), (ONE, table.full_mask)]
-    for position, name in enumerate(table.variables):
-        high = table.variable_mask(position)
-        values += [(Literal(name), high), (Literal(name, False), table.full_mask & ~high)]
-    return values
-
-
 def implicants(table):
     """Candidates of a least cover, by the modified Quine-McCluskey method.
 
@@ -77,7 +68,7 @@ def implicants(table):
 
     found = []
     seen = set()
-    for value, high in pass_values(table):
+    for value, high in table.pass_values():
         agree = (ones & high) | (zeros & ~high & table.full_mask) | dontcares
         own = 0
         if isinstance(value, Literal):

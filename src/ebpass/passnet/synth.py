@@ -60,14 +60,13 @@ class Form:
         }
 
 
-def check_size(table):
-    count = len(table.variables)
-    if count > MAX_VARIABLES:
-        raise ValueError(f"{count} variables; synth takes at most {MAX_VARIABLES}")
+def check_size(variables):
+    if len(variables) > MAX_VARIABLES:
+        raise ValueError(f"{len(variables)} variables; synth takes at most {MAX_VARIABLES}")
 
 
 def synthesise(table, styles=STYLES, node_limit=cover.NODE_LIMIT):
-    check_size(table)
+    check_size(table.variables)
     forms = []
     for style in styles:
         if style == "bts":

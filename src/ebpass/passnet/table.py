@@ -5,6 +5,7 @@
 from dataclasses import dataclass
 from itertools import product
 
+from ebpass.passnet.expression import ONE, ZERO, Literal
 from ebpass.passnet.network import check_variable_name, variable_net
 
 
@@ -115,6 +116,14 @@ class TruthTable:
         """Vectors on which the variable at position is 1."""
         shift = len(self.variables) - 1 - position
         return _mask(index for index in range(self.size) if (index >> shift) & 1)
+
+    def pass_values(self):
+        """Every pass value with the vectors on which it is 1: 0, 1, then each literal."""
+        values = [(ZERO, 0), (ONE, self.full_mask)]
+        for position, name in enumerate(self.variables):
+            high = self.variable_mask(position)
+            values += [(Literal(name), high), (Literal(name, False), self.full_mask & ~high)]
+        return values
 
 
 def _mask(indices):
