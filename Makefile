@@ -6,13 +6,14 @@ PYTHON  ?= python3
 EBPASS   = PYTHONPATH=src $(PYTHON) -m ebpass.cli
 SIGNOFF ?= signoff
 CONFIG   = signoff/ebpass.toml
-CELLS    = dcvspg_xor2 dcvspg_mux2
+BASE     = dcvspg_xor2 dcvspg_mux2 dcvspg_fa_sum dcvspg_fa_carry
+CELLS    = $(BASE) $(BASE:%=%_x2)
 OUT      = build/cells
 
 GDS      = $(CELLS:%=$(OUT)/%.gds)
-SOURCES  = $(shell find src -name '*.py' -o -name '*.toml') cells/*/*.cdl
+SOURCES  = $(shell find src -name '*.py' -o -name '*.toml')
 
-.PHONY: all install cells views check synth-speed drc lvs signoff test pending clean
+.PHONY: all install cells views hints check synth-speed drc lvs signoff test pending clean
 
 all: install cells signoff
 
@@ -27,6 +28,9 @@ install:
 cells: $(GDS) $(OUT)/ebpass_site.lef
 
 # one cell at a time, so a fault build can remake a single GDS
+$(OUT)/%_x2.gds: $(SOURCES)
+	$(EBPASS) cell $* --drive 2 --out $(OUT)
+
 $(OUT)/%.gds: $(SOURCES)
 	$(EBPASS) cell $* --drive 1 --out $(OUT)
 
@@ -37,6 +41,10 @@ $(OUT)/ebpass_site.lef: $(SOURCES)
 views: cells
 	cp $(CELLS:%=$(OUT)/%.lef) $(OUT)/ebpass_site.lef lef/
 	cp $(CELLS:%=$(OUT)/%.v) verilog/
+
+# placement search of every cell; each build tries the recorded placement first
+hints:
+	$(EBPASS) hints
 
 check:
 	$(EBPASS) check

@@ -64,7 +64,7 @@ def test_cell_writes_views(capsys, tmp_path):
 
 BAD_CELL = {
     "unknown cell":  ["cell", "nokit_cell", "--drive", "1", "--out", "{out}"],
-    "drive 2":       ["cell", "dcvspg_xor2", "--drive", "2", "--out", "{out}"],
+    "drive 3":       ["cell", "dcvspg_xor2", "--drive", "3", "--out", "{out}"],
     "drive 0":       ["cell", "dcvspg_xor2", "--drive", "0", "--out", "{out}"],
     "garbled drive": ["cell", "dcvspg_xor2", "--drive", "x", "--out", "{out}"],
     "no out":        ["cell", "dcvspg_xor2", "--drive", "1"],
@@ -239,6 +239,28 @@ def test_cell_draws_broken_network_with_warning(capsys, monkeypatch, tmp_path):
     assert set(tree(tmp_path)) == CELL_FILES
 
 
+def test_drive_2_writes_buffered_views(capsys, tmp_path):
+    out = tmp_path / "cells"
+    code, output, errors = run(capsys, "cell", "dcvspg_xor2", "--drive", 2, "--out", out)
+    assert (code, errors) == (0, "")
+    assert set(tree(out)) == {name.replace("xor2", "xor2_x2") for name in CELL_FILES}
+    gds = gdstk.read_gds(str(out / "dcvspg_xor2_x2.gds"))
+    assert [cell.name for cell in gds.top_level()] == ["dcvspg_xor2_x2"]
+    assert "module dcvspg_xor2_x2" in (out / "dcvspg_xor2_x2.v").read_text()
+    assert "dcvspg_xor2_x2: 8.64 x 3.36 um" in output
+
+
+def test_garbled_hints_exit_2(capsys, monkeypatch, tmp_path):
+    hints = tmp_path / "hints.toml"
+    hints.write_text("dcvspg_xor2 = [6]\n")
+    monkeypatch.setattr(library, "HINTS", hints)
+    out = tmp_path / "cells"
+    code, output, errors = run(capsys, "cell", "dcvspg_xor2", "--drive", 1, "--out", out)
+    assert (code, output) == (2, "")
+    assert "must be two indices" in one_error_line(errors)
+    assert not out.exists()
+
+
 def test_cell_refuses_network_that_drops_a_port(capsys, monkeypatch, tmp_path):
     # the broken mux2 f-bar passes B where B_N belongs, so pin B_N has no metal
     break_network(monkeypatch, "dcvspg_mux2")
@@ -247,7 +269,7 @@ def test_cell_refuses_network_that_drops_a_port(capsys, monkeypatch, tmp_path):
     assert (code, output) == (2, "")
     lines = errors.splitlines()
     assert "warning: dcvspg_mux2 fails the switch-level proof" in lines[0]
-    assert "pin B_N of dcvspg_mux2 has no Metal1 or Metal2 shape" in lines[1]
+    assert "no device on B_N" in lines[1]
     assert not out.exists()
 
 

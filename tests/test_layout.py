@@ -10,17 +10,21 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from ebpass.layout import library, pair
+from ebpass.layout import library, stack
 from ebpass.layout.geometry import LAYERS
 from ebpass.passnet import CELLS as NETWORKS
-from ebpass.passnet import NMOS, PMOS, DcvspgGate, dcvspg, parse_function
+from ebpass.passnet import (NMOS, PMOS, DcvspgGate, TruthTable, dcvspg, parse_function,
+                            synthesise)
 from ebpass.tech import template as row_template
+from ebpass.views import cell_lef, pingrid
 
 GRID_NM   = 5
 SITE_NM   = 480
 HEIGHT_NM = 3360
 KIT_LEF   = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 KIT_CELLS = {"dcvspg_xor2": "sg13g2_xor2_1", "dcvspg_mux2": "sg13g2_mux2_1"}
+DRAWN     = [(name, drive) for name in library.CELLS for drive in library.DRIVES]
+IDS       = [library.cell_name(name, drive) for name, drive in DRAWN]
 KIT_SIZES = {"sg13g2_xor2_1": (3.84, 3.78), "sg13g2_mux2_1": (4.80, 3.78)}
 
 
@@ -42,11 +46,11 @@ def inside(point, shape):
 def drawn(tmp_path_factory):
     folder = tmp_path_factory.mktemp("cells")
     cells = {}
-    for name in library.CELLS:
-        layout = library.draw(name)
-        path = folder / f"{name}.gds"
+    for name, drive in DRAWN:
+        layout = library.draw(name, drive)
+        path = folder / f"{layout.name}.gds"
         layout.write_gds(path)
-        cells[name] = (layout, path)
+        cells[layout.name] = (layout, path)
     return cells
 
 
@@ -64,7 +68,7 @@ def region(layout, top, name):
 # Frame and grid
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("name", library.CELLS)
+@pytest.mark.parametrize("name", IDS)
 def test_size_in_sites(drawn, name):
     layout, path = drawn[name]
     assert nm(layout.width) % SITE_NM == 0 and layout.width > 0
@@ -76,7 +80,7 @@ def test_size_in_sites(drawn, name):
     assert boundary.bbox() == kdb.Box(0, 0, nm(layout.width), HEIGHT_NM)
 
 
-@pytest.mark.parametrize("name", library.CELLS)
+@pytest.mark.parametrize("name", IDS)
 def test_drawn_on_grid(drawn, name):
     layout, path = drawn[name]
     for shape in layout.shapes:
@@ -101,7 +105,7 @@ def test_drawn_on_grid(drawn, name):
     assert points >= 4 * len(layout.shapes)
 
 
-@pytest.mark.parametrize("name", library.CELLS)
+@pytest.mark.parametrize("name", IDS)
 def test_cuts_and_rails_at_rule_size(drawn, name):
     layout, _ = drawn[name]
     row = row_template.build()
@@ -118,20 +122,30 @@ def test_cuts_and_rails_at_rule_size(drawn, name):
     assert all(nm(rail.height) == nm(row.rail_width) for rail in rails)
 
 
-@pytest.mark.parametrize("name", library.CELLS)
-def test_drawn_twice_alike(name):
-    first, second = library.draw(name), library.draw(name)
+@pytest.mark.parametrize("name, drive", DRAWN, ids=IDS)
+def test_drawn_twice_alike(drawn, name, drive):
+    first, second = drawn[library.cell_name(name, drive)][0], library.draw(name, drive)
     assert first.shapes == second.shapes
     assert first.labels == second.labels
     assert first.pins == second.pins
     assert (first.width, first.height) == (second.width, second.height)
 
 
+@pytest.mark.parametrize("name, drive", DRAWN, ids=IDS)
+def test_hint_routes_as_recorded(name, drive):
+    key = library.cell_name(name, drive)
+    hint = library.read_hints()[key]
+    _, found = library.search(name, drive, hint=hint)
+    assert found[0] == hint[0], f"{key}: the hint no longer routes; run make hints"
+    if drive == 2:
+        assert found[1] == hint[1], f"{key}: the buffer sides changed; run make hints"
+
+
 # ------------------------------------------------------------------------------
 # Pins
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("name", library.CELLS)
+@pytest.mark.parametrize("name", IDS)
 def test_signal_pins_cross_a_metal1_track(drawn, name):
     layout, _ = drawn[name]
     tracks = row_template.build().tracks
@@ -143,10 +157,10 @@ def test_signal_pins_cross_a_metal1_track(drawn, name):
         assert crossed, f"pin {pin} of {name} crosses no Metal1 track"
 
 
-@pytest.mark.parametrize("name", library.CELLS)
+@pytest.mark.parametrize("name", IDS)
 def test_ports_are_labelled_pins(drawn, name):
     layout, _ = drawn[name]
-    ports = library.ports(name)
+    ports = library.ports(name.removesuffix("_x2"))
     assert sorted(layout.pins) == sorted(ports)
 
     metal1 = layout.on("Metal1")
@@ -164,7 +178,7 @@ def test_ports_are_labelled_pins(drawn, name):
         assert any(inside(labels[port], shape) for shape in own), f"label {port} off its Metal1"
 
 
-@pytest.mark.parametrize("name", library.CELLS)
+@pytest.mark.parametrize("name", IDS)
 def test_no_short_between_nets(drawn, name):
     layout, _ = drawn[name]
     for layer in ("Metal1", "Metal2"):
@@ -201,13 +215,26 @@ def gate_regions(path):
     return sorted(found)
 
 
-@pytest.mark.parametrize("name", library.CELLS)
-def test_gate_regions_match_network(drawn, name):
-    _, path = drawn[name]
+def expected_devices(name, drive):
+    """(kind, gate, {source, drain}) of every device; at drive 2 F and F_N are inside."""
     gate = NETWORKS[name].gate
-    counts = Counter(kind for kind, _ in gate.devices)
-    assert counts == {NMOS: 4, PMOS: 2}
+    if drive == 1:
+        return [(kind, switch.gate, frozenset((switch.a, switch.b)))
+                for kind, switch in gate.devices]
+    inner = {"Z": "F", "Z_N": "F_N"}
+    devices = [(kind, inner.get(switch.gate, switch.gate),
+                frozenset(inner.get(net, net) for net in (switch.a, switch.b)))
+               for kind, switch in gate.devices]
+    for output, source in (("Z", "F_N"), ("Z_N", "F")):
+        devices.append((NMOS, source, frozenset((output, "VSS"))))
+        devices += [(PMOS, source, frozenset((output, "VDD")))] * stack.PMOS_FINGERS
+    return devices
 
+
+@pytest.mark.parametrize("name, drive", DRAWN, ids=IDS)
+def test_gate_regions_match_network(drawn, name, drive):
+    _, path = drawn[library.cell_name(name, drive)]
+    counts = Counter(kind for kind, _, _ in expected_devices(name, drive))
     want = sorted([(NMOS, 0.13, 0.65)] * counts[NMOS] + [(PMOS, 0.13, 0.40)] * counts[PMOS])
     assert gate_regions(path) == want
 
@@ -246,83 +273,57 @@ def extract(path, name):
     devices = []
     for device in circuit.each_device():
         nets = [device.net_for_terminal(index) for index in range(3)]
-        names = [net.name if net else None for net in nets]
+        names = [net.name or None if net else None for net in nets]
         devices.append((device.device_class().name, names[1], frozenset((names[0], names[2]))))
-    return devices, sorted(net.name for net in circuit.each_net())
+    return devices, sorted(net.name for net in circuit.each_net() if net.name)
 
 
-@pytest.mark.parametrize("name", library.CELLS)
-def test_extracted_devices_match_network(drawn, name):
-    _, path = drawn[name]
-    devices, nets = extract(path, name)
-    want = Counter((kind, switch.gate, frozenset((switch.a, switch.b)))
-                   for kind, switch in NETWORKS[name].gate.devices)
-    assert Counter(devices) == want
-    assert nets == sorted(library.ports(name))
+def unnamed(devices, named):
+    """Devices with every net outside named written as one inner net."""
+    return Counter((kind, gate if gate in named else "inner",
+                    frozenset(net if net in named else "inner" for net in ends))
+                   for kind, gate, ends in devices)
+
+
+@pytest.mark.parametrize("name, drive", DRAWN, ids=IDS)
+def test_extracted_devices_match_network(drawn, name, drive):
+    cell = library.cell_name(name, drive)
+    _, path = drawn[cell]
+    devices, nets = extract(path, cell)
+    ports = set(library.ports(name))
+    assert unnamed(devices, ports) == unnamed(expected_devices(name, drive), ports)
+    assert set(nets) == ports
 
 
 # ------------------------------------------------------------------------------
-# Metal2 joins
+# Metal2 and pins
 # ------------------------------------------------------------------------------
 
-def shared_sources(gate):
-    uses = Counter(switch.a for switch in gate.f.switches + gate.fbar.switches)
-    return {net for net, count in uses.items() if count > 1}
-
-
-@pytest.mark.parametrize("name, joined, gate_track_net", [
-    ("dcvspg_xor2", {"A", "A_N"}, "B_N"),
-    ("dcvspg_mux2", set(),        "S_N"),
-])
-def test_metal2_joins_follow_network(drawn, name, joined, gate_track_net):
+@pytest.mark.parametrize("name", IDS)
+def test_metal2_on_reserved_tracks(drawn, name):
     layout, _ = drawn[name]
-    gate = NETWORKS[name].gate
-    row = row_template.build()
-    assert shared_sources(gate) == joined
-    assert gate.f.switches[0].gate == gate_track_net
+    frame = stack.Frame(row_template.build())
+    levels = set(frame.metal2_levels) | {frame.bottom_track} | set(frame.gap_tracks) \
+        | set(frame.upper_tracks)
+    for shape in layout.on("Metal2"):
+        assert shape.width > shape.height, shape
+        assert nm(shape.y0 + shape.y1) // 2 in levels, shape
 
-    metal2 = layout.on("Metal2")
-    vias = layout.on("Via1")
-    assert set(layout.nets("Metal2")) == joined
-
-    for net in joined:
-        runs = [shape for shape in metal2 if shape.net == net]
-        longest = max(runs, key=lambda shape: shape.width)
-        assert longest.width > longest.height
-        ends = [via for via in vias
-                if touching(via, longest) and via.y0 >= longest.y0 and via.y1 <= longest.y1]
-        assert len(ends) == 2, f"{net} run has {len(ends)} vias"
-        assert abs((longest.y0 + longest.y1) / 2 - row.gate_track) > 1e-6, net
-
-    # the C0 gates meet in one Metal1 run on the gate track
-    track = [shape for shape in layout.on("Metal1") if shape.net == gate_track_net
-             and abs((shape.y0 + shape.y1) / 2 - row.gate_track) < 1e-6]
-    longest = max(track, key=lambda shape: shape.width)
-    gate_columns = sorted(round((shape.x0 + shape.x1) / 2, 4) for shape in layout.on("Cont")
-                          if abs((shape.y0 + shape.y1) / 2 - row.gate_track) < 1e-6)
-    assert len(gate_columns) == 2
-    assert longest.x0 <= gate_columns[0] and gate_columns[1] <= longest.x1
-
-    # every via lands on Metal1 and Metal2 of one net
-    for via in vias:
-        lower = {shape.net for shape in layout.on("Metal1") if touching(shape, via)}
-        upper = {shape.net for shape in metal2 if touching(shape, via)}
-        assert len(lower) == 1 and lower == upper, via
+    # Metal2 of a net that is no pin is an obstruction in the LEF
+    macro, = pingrid.parse(cell_lef(layout), name)
+    obstruction = {box for layer, box in macro.obstructions if layer == "Metal2"}
+    for shape in layout.on("Metal2"):
+        if shape.net not in layout.pins:
+            assert tuple(nm(value) for value in shape.box) in obstruction, shape
 
 
-def test_xor2_joins_span_their_columns(drawn):
-    layout, _ = drawn["dcvspg_xor2"]
-    row = row_template.build()
-    contacts = [shape for shape in layout.on("Cont")
-                if row.nmos_bottom <= shape.y0 and shape.y1 <= row.nmos_top]
-    for net in ("A", "A_N"):
-        straps = [shape for shape in layout.on("Metal1")
-                  if shape.net == net and any(touching(shape, cont) for cont in contacts)]
-        centres = sorted({round((shape.x0 + shape.x1) / 2, 4) for shape in straps})
-        assert len(centres) == 2, f"{net} drawn in {len(centres)} diffusion columns"
-        run = max((shape for shape in layout.on("Metal2") if shape.net == net),
-                  key=lambda shape: shape.width)
-        assert run.x0 < centres[0] and centres[1] < run.x1
+@pytest.mark.parametrize("name", IDS)
+def test_every_pin_on_the_grid(drawn, name):
+    layout, _ = drawn[name]
+    macro, = pingrid.parse(cell_lef(layout), name)
+    points, failures = pingrid.check(macro)
+    assert failures == []
+    assert set(points) == {pin for pin in layout.pins if pin not in ("VDD", "VSS")}
 
 
 # ------------------------------------------------------------------------------
@@ -337,19 +338,45 @@ def broken_gate(function, fbar=None):
     return DcvspgGate(parse_function(function, variables), parse_function(fbar, variables), table)
 
 
+PORTS = ["A", "A_N", "B", "B_N", "Z", "Z_N", "VDD", "VSS"]
+
+
 @pytest.mark.parametrize("gate, message", [
-    (broken_gate("B'(A) + B(A') + A(B)"), "not two single-control terms"),
-    (broken_gate("B(A)"),                  "not two single-control terms"),
-    (broken_gate("A'B(1) + A(B)"),         "not two single-control terms"),
-    (broken_gate("AB'(1)"),                "series stack"),
-    (broken_gate("B(A) + (0)"),            "not two single-control terms"),
-    (broken_gate("B'(A) + B(A')", "A'(B') + A(B)"), "control variables"),
-], ids=["three terms", "one term", "two-control term", "series pair", "wire term",
-        "f-bar controls"])
+    (broken_gate("B(A) + (0)"),                     "wire"),
+    (broken_gate("B'(A) + B(A')", "B'(A')"),        "f and f-bar"),
+    (broken_gate("B'(A) + B(A')", "A'(B') + A(B)"), "f and f-bar"),
+], ids=["wire term", "f-bar shorter", "f-bar controls"])
 def test_recipe_rejects_network(gate, message):
-    ports = ["A", "A_N", "B", "B_N", "Z", "Z_N", "VDD", "VSS"]
-    with pytest.raises(pair.RecipeError, match=message):
-        pair.draw("nokit", gate, row_template.build(), ports)
+    with pytest.raises(stack.RecipeError, match=message):
+        stack.draw("nokit", gate, row_template.build(), PORTS)
+
+
+def test_recipe_without_room_fails(monkeypatch):
+    monkeypatch.setattr(stack, "LAYOUT_BUDGET", 0)
+    with pytest.raises(stack.RecipeError, match="routes within 0 placements"):
+        stack.draw("nokit", NETWORKS["dcvspg_xor2"].gate, row_template.build(), PORTS)
+
+
+# Example 3 of the Radhakrishnan paper in BTS form has a stack of 3 and constant sources,
+# which no library cell has yet. The hint only saves the search.
+EXAMPLE3_HINT = (221, None)
+
+
+def test_stack_of_three(tmp_path):
+    table = TruthTable(("A", "B", "C", "D"), (0, 2, 3, 5, 7, 8, 9, 10, 11, 13, 15))
+    gate = synthesise(table, ("bts",))[0].gate
+    assert gate.evaluate().worst_stack == 3
+    ports = [pin for name in table.variables for pin in (name, name + "_N")]
+    ports += ["Z", "Z_N", "VDD", "VSS"]
+    layout, _ = stack.draw("example3_bts", gate, row_template.build(), ports, 1, EXAMPLE3_HINT)
+
+    path = tmp_path / "example3_bts.gds"
+    layout.write_gds(path)
+    devices, nets = extract(path, "example3_bts")
+    want = [(kind, switch.gate, frozenset((switch.a, switch.b))) for kind, switch in gate.devices]
+    assert unnamed(devices, set(ports)) == unnamed(want, set(ports))
+    macro, = pingrid.parse(cell_lef(layout), "example3_bts")
+    assert pingrid.check(macro)[1] == []
 
 
 # ------------------------------------------------------------------------------
@@ -375,7 +402,7 @@ def kit_lef():
     return path.read_text(encoding="utf-8")
 
 
-@pytest.mark.parametrize("name", library.CELLS)
+@pytest.mark.parametrize("name", sorted(KIT_CELLS))
 def test_smaller_than_kit_cell(drawn, kit_lef, name):
     macro = KIT_CELLS[name]
     width, height = kit_size(kit_lef, macro)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from ebpass.passnet import (CELLS, NMOS, ONE, PMOS, ZERO, CaseError, DcvspgGate, Literal,
+from ebpass.passnet import (CELLS, NMOS, Cell, ONE, PMOS, ZERO, CaseError, DcvspgGate, Literal,
                             Network, PassFunction, Switch, Term, TruthTable, dcvspg, evaluate,
                             parse_function, read_case, stack_rule_failures, transistor_count)
 
@@ -130,17 +130,24 @@ def test_cell_tables():
     assert CELLS["dcvspg_mux2"].variables == ("S", "A", "B")
 
 
+STACKS = {"dcvspg_xor2": 1, "dcvspg_mux2": 1, "dcvspg_fa_sum": 2, "dcvspg_fa_carry": 2}
+
+
 @pytest.mark.parametrize("name", sorted(CELLS))
 def test_cell_passes_f_and_fbar(name):
     result = CELLS[name].gate.evaluate()
     assert result.f.passed, result.f.failures
     assert result.fbar.passed, result.fbar.failures
-    assert result.passed and result.worst_stack == 1
+    assert result.passed and result.worst_stack == STACKS[name]
 
 
 @pytest.mark.parametrize("name, function, fbar", [
     ("dcvspg_xor2", "B'(A) + B(A')", "B'(A') + B(A)"),
     ("dcvspg_mux2", "S'(A) + S(B)", "S'(A') + S(B')"),
+    ("dcvspg_fa_carry", "CI'(B'(0) + B(A)) + CI(B'(A) + B(1))",
+     "CI'(B'(1) + B(A')) + CI(B'(A') + B(0))"),
+    ("dcvspg_fa_sum", "CI'(B'(A) + B(A')) + CI(B'(A') + B(A))",
+     "CI'(B'(A') + B(A)) + CI(B'(A) + B(A'))"),
 ])
 def test_cell_fbar_is_complement(name, function, fbar):
     cell = CELLS[name]
@@ -150,13 +157,42 @@ def test_cell_fbar_is_complement(name, function, fbar):
     assert not evaluate(cell.gate.fbar, cell.table).passed
 
 
+NETWORK_SIZE = {"dcvspg_xor2": 2, "dcvspg_mux2": 2, "dcvspg_fa_sum": 6, "dcvspg_fa_carry": 6}
+
+
 @pytest.mark.parametrize("name", sorted(CELLS))
 def test_cell_counts(name):
     gate = CELLS[name].gate
-    assert gate.transistors == {"f": 2, "fbar": 2, "total": 6}
+    size = NETWORK_SIZE[name]
+    assert gate.transistors == {"f": size, "fbar": size, "total": 2 * size + 2}
     models = [model for model, _ in gate.devices]
-    assert (models.count(NMOS), models.count(PMOS)) == (4, 2)
+    assert (models.count(NMOS), models.count(PMOS)) == (2 * size, 2)
     assert gate.pmos == (("Z_N", "VDD", "Z"), ("Z", "VDD", "Z_N"))
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_cell_roles_match_network(name):
+    cell = CELLS[name]
+    assert set(cell.roles) == set(cell.variables)
+    assert cell.used_roles() == cell.roles
+    assert set(cell.pin_roles()) == {pin for name in cell.variables for pin in (name, name + "_N")}
+
+
+@pytest.mark.parametrize("name", ["dcvspg_fa_sum", "dcvspg_fa_carry"])
+def test_full_adder_carry_in_next_to_output(name):
+    gate = CELLS[name].gate
+    assert CELLS[name].roles == {"A": "pass", "B": "control", "CI": "control"}
+    for network in (gate.f, gate.fbar):
+        outer = {switch.gate for switch in network.switches if switch.b == network.output}
+        assert outer == {"CI", "CI_N"}
+
+
+def test_role_of_a_variable_used_both_ways():
+    cell = CELLS["dcvspg_xor2"]
+    both = Cell("nokit", cell.logic, cell.table, "bts", {"A": "pass", "B": "control"})
+    both.gate = DcvspgGate(parse_function("B'(A) + A(B')", cell.variables),
+                           parse_function("B'(A') + A(B)", cell.variables), cell.table)
+    assert both.used_roles() == {"A": "both", "B": "both"}
 
 
 def test_xor2_switches():

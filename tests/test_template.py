@@ -95,10 +95,12 @@ def expected(table):
         "contacted_pitch": rule["Gat.a"] + 2 * rule["Cnt.f"] + rule["Cnt.a"],
     }
 
-    # straps clear the gate-track wire, and two Metal2 levels one Metal2 pitch apart
+    # straps clear the gate-track wire; the first Metal2 level keeps M2.b from a router's
+    # Metal2 pad on the first track, and the second is one Metal2 pitch higher
     strap_bottom = TRACK + rule["M1.a"] / 2 + rule["M1.b"]
-    first_level = strap_bottom + rule["V1.a"] / 2 + rule["V1.c1"]
-    second_level = first_level + rule["V1.a"] + 2 * rule["M2.c"] + rule["M2.b"]
+    metal2 = rule["V1.a"] + 2 * rule["M2.c"]
+    first_level = TRACK + metal2 + rule["M2.b"]
+    second_level = first_level + metal2 + rule["M2.b"]
     numbers.update(strap_bottom=strap_bottom, metal2_low=first_level, metal2_high=second_level)
     nwell_window = (nmos_top + rule["NW.d"], pmos_bottom - rule["NW.c"])
     return numbers, nwell_window
@@ -121,7 +123,7 @@ def test_packaged_template():
     assert row.contacted_pitch == pytest.approx(0.51, abs=1e-9)
     assert 1.60 - 1e-9 <= row.nwell_bottom <= 2.17 + 1e-9
     assert row.strap_bottom == pytest.approx(0.68, abs=1e-9)
-    assert row.metal2_levels == pytest.approx((0.825, 1.235), abs=1e-9)
+    assert row.metal2_levels == pytest.approx((0.83, 1.24), abs=1e-9)
 
 
 def test_tracks():

@@ -10,6 +10,7 @@ import subprocess
 import pytest
 
 from ebpass.layout.geometry import CellLayout, Pin
+from ebpass.passnet import CELLS
 from ebpass.views import cell_lef, dual_rail_model, site_lef
 
 TECH_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
@@ -136,7 +137,7 @@ def test_openroad_reads_lef(tmp_path):
     assert os.path.isfile(tech), f"no technology LEF at {tech}"
     openroad = tool("openroad")
     (tmp_path / "site.lef").write_text(site_lef())
-    (tmp_path / "cell.lef").write_text(cell_lef(small_layout()))
+    (tmp_path / "cell.lef").write_text(cell_lef(small_layout(), roles={"A": "pass"}))
     (tmp_path / "read.tcl").write_text(
         f"read_lef {tech}\nread_lef site.lef\nread_lef cell.lef\n"
         "set master [[ord::get_db] findMaster test_cell]\n"
@@ -178,7 +179,14 @@ CASES = {
     "dcvspg_mux2": (("S", "A", "B"), {2, 3, 5, 7}, lambda v: v["B"] if v["S"] else v["A"]),
     "const_low": (("A",), set(), lambda v: 0),
     "const_high": (("A",), {0, 1}, lambda v: 1),
+    "dcvspg_fa_sum": (("A", "B", "CI"), {1, 2, 4, 7}, lambda v: v["A"] ^ v["B"] ^ v["CI"]),
+    "dcvspg_fa_carry": (("A", "B", "CI"), {3, 5, 6, 7},
+                        lambda v: int(v["A"] + v["B"] + v["CI"] >= 2)),
 }
+
+
+def roles(cell):
+    return CELLS[cell].pin_roles() if cell in CELLS else None
 
 
 def bench_text(cell, inputs):
@@ -226,7 +234,7 @@ def test_model_simulates_every_vector(cell, tmp_path):
     iverilog, vvp = tool("iverilog"), tool("vvp")
     variables, minterms, function = CASES[cell]
     inputs = [port for variable in variables for port in (variable, variable + "_N")]
-    (tmp_path / "model.v").write_text(dual_rail_model(cell, variables, minterms))
+    (tmp_path / "model.v").write_text(dual_rail_model(cell, variables, minterms, roles=roles(cell)))
     (tmp_path / "tb.v").write_text(bench_text(cell, inputs))
 
     run([iverilog, "-g2005", "-o", "sim", "model.v", "tb.v"], tmp_path)
@@ -242,13 +250,25 @@ def test_model_simulates_every_vector(cell, tmp_path):
     assert legal_rows == 2 ** len(variables)
 
 
-@pytest.mark.parametrize("cell", ["dcvspg_xor2", "dcvspg_mux2"])
+@pytest.mark.parametrize("cell", sorted(CELLS))
 def test_yosys_reads_model(cell, tmp_path):
     yosys = tool("yosys")
     variables, minterms, _ = CASES[cell]
-    (tmp_path / "model.v").write_text(dual_rail_model(cell, variables, minterms))
-    output = run([yosys, "-q", "-p", f"read_verilog model.v; hierarchy -top {cell}"], tmp_path)
+    (tmp_path / "model.v").write_text(dual_rail_model(cell, variables, minterms, roles=roles(cell)))
+    output = run([yosys, "-q", "-p", f"read_verilog model.v; hierarchy -top {cell}; "
+                  f"select -assert-count 2 w:A w:A_N %u a:ebpass_role=pass %i"], tmp_path)
     assert "warning" not in output.lower(), output
+
+
+def test_roles_in_lef_and_model():
+    pins = {"A": "pass", "A_N": "pass"}
+    lef = cell_lef(small_layout(), roles=pins)
+    block = lef[lef.index("  PIN A"):lef.index("  END A")]
+    assert block.splitlines()[1] == "    # pass input"
+    assert "# pass input" not in lef[lef.index("  PIN Z"):]
+    model = dual_rail_model("dcvspg_xor2", ("A", "B"), {1, 2}, roles=roles("dcvspg_xor2"))
+    assert '  (* ebpass_role = "pass" *) input A;' in model.splitlines()
+    assert '  (* ebpass_role = "control" *) input B_N;' in model.splitlines()
 
 
 def test_model_text():

@@ -3,12 +3,12 @@
 `celldefine
 module dcvspg_mux2 (S, S_N, A, A_N, B, B_N, Z, Z_N);
 
-  input  S;
-  input  S_N;
-  input  A;
-  input  A_N;
-  input  B;
-  input  B_N;
+  (* ebpass_role = "control" *) input S;
+  (* ebpass_role = "control" *) input S_N;
+  (* ebpass_role = "pass" *) input A;
+  (* ebpass_role = "pass" *) input A_N;
+  (* ebpass_role = "pass" *) input B;
+  (* ebpass_role = "pass" *) input B_N;
   output Z;
   output Z_N;
 

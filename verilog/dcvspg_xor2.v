@@ -3,10 +3,10 @@
 `celldefine
 module dcvspg_xor2 (A, A_N, B, B_N, Z, Z_N);
 
-  input  A;
-  input  A_N;
-  input  B;
-  input  B_N;
+  (* ebpass_role = "pass" *) input A;
+  (* ebpass_role = "pass" *) input A_N;
+  (* ebpass_role = "control" *) input B;
+  (* ebpass_role = "control" *) input B_N;
   output Z;
   output Z_N;
 

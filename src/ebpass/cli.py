@@ -11,7 +11,7 @@ import tempfile
 from pathlib import Path
 
 from ebpass.layout import library
-from ebpass.layout.pair import RecipeError
+from ebpass.layout.stack import RecipeError
 from ebpass.passnet import CELLS as NETWORKS
 from ebpass.passnet import TruthTable, synth
 from ebpass.passnet.cover import NODE_LIMIT
@@ -79,24 +79,38 @@ def cell_command(arguments):
               f"{proof.failures[0]}", file=sys.stderr)
     try:
         layout = library.draw(arguments.name, arguments.drive)
-    except (RecipeError, TemplateError, RuleTableError) as error:
+    except (RecipeError, TemplateError, RuleTableError, library.HintError) as error:
         raise UsageError(f"cannot draw {arguments.name}: {error}") from None
+    name = layout.name
     command = f"ebpass cell {arguments.name} --drive {arguments.drive}"
     try:
-        lef = cell_lef(layout, generator=command)
-        model = dual_rail_model(arguments.name, network.variables, set(network.table.minterms),
-                                generator=command)
+        roles = network.pin_roles()
+        lef = cell_lef(layout, generator=command, roles=roles)
+        model = dual_rail_model(name, network.variables, set(network.table.minterms),
+                                generator=command, roles=roles)
     except ValueError as error:
-        raise UsageError(f"cannot write the views of {arguments.name}: {error}") from None
+        raise UsageError(f"cannot write the views of {name}: {error}") from None
     files = {
-        f"{arguments.name}.gds": layout.write_gds,
-        f"{arguments.name}.lef": lambda path: path.write_text(lef),
-        f"{arguments.name}.v": lambda path: path.write_text(model),
+        f"{name}.gds": layout.write_gds,
+        f"{name}.lef": lambda path: path.write_text(lef),
+        f"{name}.v": lambda path: path.write_text(model),
     }
     for path in _publish(files, _writable(arguments.out)):
         print(f"wrote {path}")
     area = layout.width * layout.height
-    print(f"{arguments.name}: {layout.width:.2f} x {layout.height:.2f} um, {area:.2f} um2")
+    print(f"{name}: {layout.width:.2f} x {layout.height:.2f} um, {area:.2f} um2")
+
+
+def hints_command(arguments):
+    found = {}
+    for name in library.CELLS:
+        for drive in library.DRIVES:
+            try:
+                _, found[library.cell_name(name, drive)] = library.search(name, drive)
+            except (RecipeError, TemplateError, RuleTableError) as error:
+                raise UsageError(f"cannot draw {name} at drive {drive}: {error}") from None
+    library.write_hints(found, arguments.out)
+    print(f"wrote {arguments.out}")
 
 
 def site_command(arguments):
@@ -186,6 +200,10 @@ def parser():
     cell.add_argument("--drive", type=int, default=1)
     cell.add_argument("--out", required=True)
     cell.set_defaults(run=cell_command)
+
+    hints = commands.add_parser("hints", help="search every cell's placement and record it")
+    hints.add_argument("--out", default=str(library.HINTS))
+    hints.set_defaults(run=hints_command)
 
     check = commands.add_parser("check", help="switch-level proof of every cell network")
     check.set_defaults(run=check_command)

@@ -8,12 +8,23 @@ from ebpass.passnet.synth import synthesise
 from ebpass.passnet.table import TruthTable
 
 
+PASS    = "pass"
+CONTROL = "control"
+
+
 @dataclass
 class Cell:
+    """A library cell's function and its pass network.
+
+    roles names each input variable a pass input (it reaches a pass source) or a control
+    input (it drives gates only). The views and the family-rule checks read it here.
+    """
+
     name:     str
     logic:    str
     table:    object
     style:    str
+    roles:    dict
     function: object = field(init=False)
     gate:     object = field(init=False)
 
@@ -25,13 +36,35 @@ class Cell:
     def variables(self):
         return self.table.variables
 
+    def pin_roles(self):
+        """Role of each input pin, both rails of a variable taking its role."""
+        return {pin: self.roles[variable] for variable in self.variables
+                for pin in (variable, variable + "_N")}
 
-def _cell(name, logic, variables, rule, style):
-    return Cell(name, logic, TruthTable.from_function(variables, rule), style)
+    def used_roles(self):
+        """Roles as the f and f-bar networks use the variables."""
+        sources, gates = set(), set()
+        for network in (self.gate.f, self.gate.fbar):
+            for switch in network.switches:
+                gates.add(switch.gate.removesuffix("_N"))
+                sources.add(switch.a.removesuffix("_N"))
+        return {variable: (PASS if variable in sources and variable not in gates else
+                           CONTROL if variable in gates and variable not in sources else "both")
+                for variable in self.variables}
+
+
+def _cell(name, logic, variables, rule, style, roles):
+    return Cell(name, logic, TruthTable.from_function(variables, rule), style, roles)
 
 
 # The layout recipes read their transistors from these gates, never the CDL.
 CELLS = {cell.name: cell for cell in (
-    _cell("dcvspg_xor2", "Z = A xor B",  ("A", "B"),      lambda a, b: a ^ b,             "bts"),
-    _cell("dcvspg_mux2", "Z = S ? B : A", ("S", "A", "B"), lambda s, a, b: b if s else a, "bts"),
+    _cell("dcvspg_xor2", "Z = A xor B", ("A", "B"), lambda a, b: a ^ b, "bts",
+          {"A": PASS, "B": CONTROL}),
+    _cell("dcvspg_mux2", "Z = S ? B : A", ("S", "A", "B"), lambda s, a, b: b if s else a, "bts",
+          {"S": CONTROL, "A": PASS, "B": PASS}),
+    _cell("dcvspg_fa_sum", "Z = A xor B xor CI", ("A", "B", "CI"), lambda a, b, c: a ^ b ^ c,
+          "bts", {"A": PASS, "B": CONTROL, "CI": CONTROL}),
+    _cell("dcvspg_fa_carry", "Z = majority of A, B and CI", ("A", "B", "CI"),
+          lambda a, b, c: int(a + b + c >= 2), "bts", {"A": PASS, "B": CONTROL, "CI": CONTROL}),
 )}

@@ -107,10 +107,12 @@ def build(rules=None):
 
     contacted_pitch = _grid(rules["Gat.a"] + 2 * rules["Cnt.f"] + rules["Cnt.a"], grid)
 
-    # Metal1 straps start clear of the gate track, Metal2 runs sit on Via1 over them
+    # Metal2 levels over the nMOS row keep M2.b from a router's Metal2 pad on a pin on the
+    # track under the row, so that pins there stay reachable
     strap_bottom = _grid(gate_track + rules["M1.a"] / 2 + rules["M1.b"], grid)
-    level_low = _grid(strap_bottom + rules["V1.a"] / 2 + rules["V1.c1"], grid)
-    metal2_pitch = rules["V1.a"] + 2 * rules["M2.c"] + rules["M2.b"]
+    metal2_half = rules["V1.a"] / 2 + rules["M2.c"]
+    level_low = _grid(gate_track + 2 * metal2_half + rules["M2.b"], grid)
+    metal2_pitch = 2 * metal2_half + rules["M2.b"]
     metal2_levels = (level_low, _grid(level_low + metal2_pitch, grid))
     psd_overhang = rules["pSD.c1"]
 

@@ -85,8 +85,13 @@ def check_pin(key, pin):
         raise ValueError(f"supply pin {pin.name} must have USE {expected}, not {pin.use}")
 
 
-def cell_lef(layout, site="ebpass_site", generator=None):
-    """MACRO for one cell. Pins keep the order of layout.pins, which is the cell's port order."""
+def cell_lef(layout, site="ebpass_site", generator=None, roles=None):
+    """MACRO for one cell. Pins keep the order of layout.pins, which is the cell's port order.
+
+    roles maps input pins to "pass" or "control"; LEF has no keyword for it, so each role
+    is written as a comment in its PIN.
+    """
+    roles = roles or {}
     if layout.width <= 0 or layout.height <= 0:
         raise ValueError(f"cell {layout.name} has no area ({layout.width} x {layout.height} um)")
     if not layout.pins:
@@ -109,8 +114,10 @@ def cell_lef(layout, site="ebpass_site", generator=None):
         port = layer_block([shape for shape in metal if shape.net == pin.name], "      ")
         if not port:
             raise ValueError(f"pin {pin.name} of {layout.name} has no Metal1 or Metal2 shape")
-        lines += [f"  PIN {pin.name}",
-                  f"    DIRECTION {pin.direction} ;",
+        lines.append(f"  PIN {pin.name}")
+        if pin.name in roles:
+            lines.append(f"    # {roles[pin.name]} input")
+        lines += [f"    DIRECTION {pin.direction} ;",
                   f"    USE {pin.use} ;"]
         if pin.use in ("POWER", "GROUND"):
             lines.append("    SHAPE ABUTMENT ;")

@@ -95,7 +95,7 @@ def function_lines(variables, minterms, size):
 # Model
 # ------------------------------------------------------------------------------
 
-def dual_rail_model(cell, variables, minterms, outputs=("Z", "Z_N"), generator=None):
+def dual_rail_model(cell, variables, minterms, outputs=("Z", "Z_N"), generator=None, roles=None):
     if isinstance(variables, str) or isinstance(outputs, str):
         raise ValueError(f"{cell} takes variables and outputs as sequences of names, not one string")
     variables = tuple(variables)
@@ -111,7 +111,13 @@ def dual_rail_model(cell, variables, minterms, outputs=("Z", "Z_N"), generator=N
              "`celldefine",
              f"module {cell} ({', '.join(ports)});",
              ""]
-    lines += [f"  input  {port};" for port in ports[:-2]]
+    # pass or control role of each input, as an attribute that tools carry along
+    roles = roles or {}
+    for port in ports[:-2]:
+        if port in roles:
+            lines.append(f'  (* ebpass_role = "{roles[port]}" *) input {port};')
+        else:
+            lines.append(f"  input  {port};")
     lines += [f"  output {port};" for port in outputs]
     lines += ["", "  wire legal;", "  wire f;", ""]
 

@@ -1,0 +1,214 @@
+# ------------------------------------------------------------------------------
+# board.py  Placed shapes with spacing checks, in nanometres
+# ------------------------------------------------------------------------------
+
+import math
+from dataclasses import dataclass
+
+NM = 1000
+
+
+def nm(value):
+    return round(value * NM)
+
+
+@dataclass(frozen=True)
+class Rect:
+    layer: str
+    x0:    int
+    y0:    int
+    x1:    int
+    y1:    int
+    net:   str | None = None
+    role:  str = ""
+
+    def __post_init__(self):
+        if self.x1 <= self.x0 or self.y1 <= self.y0:
+            raise ValueError(f"empty {self.layer} rectangle {self.x0} {self.y0} {self.x1} {self.y1}")
+
+    @property
+    def area(self):
+        return (self.x1 - self.x0) * (self.y1 - self.y0)
+
+
+def box(layer, x, y, half_x, half_y, net=None, role=""):
+    return Rect(layer, x - half_x, y - half_y, x + half_x, y + half_y, net, role)
+
+
+def span(layer, x0, y0, x1, y1, net=None, role=""):
+    return Rect(layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1), net, role)
+
+
+def gaps(a, b):
+    dx = max(0, b.x0 - a.x1, a.x0 - b.x1)
+    dy = max(0, b.y0 - a.y1, a.y0 - b.y1)
+    return dx, dy
+
+
+def distance(a, b):
+    dx, dy = gaps(a, b)
+    if dx and dy:
+        return math.hypot(dx, dy)
+    return max(dx, dy)
+
+
+def overlaps(a, b):
+    return a.x0 < b.x1 and b.x0 < a.x1 and a.y0 < b.y1 and b.y0 < a.y1
+
+
+def between(a, b):
+    """The rectangle that separates two shapes which do not touch."""
+    x0, x1 = sorted((max(a.x0, b.x0), min(a.x1, b.x1)))
+    y0, y1 = sorted((max(a.y0, b.y0), min(a.y1, b.y1)))
+    return x0, y0, x1, y1
+
+
+def covered(area, pieces):
+    """True when the union of pieces covers the area (x0, y0, x1, y1)."""
+    left = [area]
+    for piece in pieces:
+        remaining = []
+        for x0, y0, x1, y1 in left:
+            if piece.x1 <= x0 or piece.x0 >= x1 or piece.y1 <= y0 or piece.y0 >= y1:
+                remaining.append((x0, y0, x1, y1))
+                continue
+            if piece.y0 > y0:
+                remaining.append((x0, y0, x1, piece.y0))
+            if piece.y1 < y1:
+                remaining.append((x0, piece.y1, x1, y1))
+            middle0, middle1 = max(y0, piece.y0), min(y1, piece.y1)
+            if piece.x0 > x0:
+                remaining.append((x0, middle0, piece.x0, middle1))
+            if piece.x1 < x1:
+                remaining.append((piece.x1, middle0, x1, middle1))
+        left = remaining
+        if not left:
+            return True
+    return not left
+
+
+class Board:
+    """Shapes of one cell, checked against the rule table as they are placed.
+
+    Shapes on one layer either touch and share a net, or keep the layer's space, the same
+    net included, because the deck sees two pieces that do not touch as two polygons.
+    """
+
+    CUTS = ("Cont", "Via1")
+
+    def __init__(self, rules, width, height):
+        self.width, self.height = width, height
+        self.space = {
+            "Metal1":  nm(rules["M1.b"]),
+            "Metal2":  nm(rules["M2.b"]),
+            "GatPoly": nm(rules["Gat.b"]),
+            "Cont":    nm(rules["Cnt.b"]),
+            "Via1":    nm(rules["V1.b"]),
+            "Activ":   nm(rules["Act.b"]),
+        }
+        self.poly_to_activ = nm(rules["Gat.d"])
+        self.gate_contact_to_activ = nm(rules["Cnt.e"])
+        self.diffusion_contact_to_poly = nm(rules["Cnt.f"])
+        self.edge = {"Metal1": self.space["Metal1"] // 2, "Metal2": -(-self.space["Metal2"] // 2),
+                     "GatPoly": self.space["GatPoly"] // 2}
+        self.shapes = []
+        self.buckets = {}
+        self.reach = max(self.space.values())
+
+    # ------------------------------------------------------------------------------
+    # Checks
+    # ------------------------------------------------------------------------------
+
+    def clash(self, new, old, pieces=()):
+        if new.layer == old.layer:
+            if new.layer in self.CUTS:
+                if new == old:
+                    return False
+                return distance(new, old) < self.space[new.layer]
+            if new.role == "keepout" and old.role == "keepout":
+                return False
+            dx, dy = gaps(new, old)
+            if dx == 0 and dy == 0:
+                return new.net is None or new.net != old.net
+            if distance(new, old) >= self.space.get(new.layer, 0):
+                return False
+            # one net's pieces closer than the space are fine when its own metal fills the gap
+            if new.net is not None and new.net == old.net and new.role != "keepout":
+                same = [piece for piece in pieces if piece.layer == new.layer
+                        and piece.net == new.net and piece.role != "keepout"]
+                return not covered(between(new, old), same)
+            return True
+
+        layers = {new.layer, old.layer}
+        if layers == {"GatPoly", "Activ"}:
+            poly = new if new.layer == "GatPoly" else old
+            if poly.role == "gate":
+                return False
+            return overlaps(new, old) or distance(new, old) < self.poly_to_activ
+        if layers == {"Cont", "Activ"}:
+            cut = new if new.layer == "Cont" else old
+            return cut.role == "poly" and distance(new, old) < self.gate_contact_to_activ
+        if layers == {"Cont", "GatPoly"}:
+            cut = new if new.layer == "Cont" else old
+            return cut.role == "diffusion" and distance(new, old) < self.diffusion_contact_to_poly
+        return False
+
+    def inside(self, shape):
+        margin = self.edge.get(shape.layer)
+        if margin is None or shape.net in ("VDD", "VSS") or shape.role == "keepout":
+            return True
+        return shape.x0 >= margin and shape.x1 <= self.width - margin
+
+    BUCKET = 1000
+    RELATED = {
+        "Metal1":  ("Metal1",),
+        "Metal2":  ("Metal2",),
+        "Via1":    ("Via1",),
+        "GatPoly": ("GatPoly", "Activ", "Cont"),
+        "Cont":    ("Cont", "Activ", "GatPoly"),
+        "Activ":   ("Activ", "GatPoly", "Cont"),
+    }
+
+    def keys(self, shape, margin=0):
+        return range((shape.x0 - margin) // self.BUCKET, (shape.x1 + margin) // self.BUCKET + 1)
+
+    def near(self, shape):
+        found = {}
+        for layer in self.RELATED.get(shape.layer, (shape.layer,)):
+            for key in self.keys(shape, self.reach):
+                for index in self.buckets.get((layer, key), ()):
+                    found[index] = self.shapes[index]
+        return found.values()
+
+    def fits(self, shapes):
+        for index, shape in enumerate(shapes):
+            if not self.inside(shape):
+                return False
+            nearby = list(self.near(shape))
+            pieces = nearby + shapes
+            for old in nearby:
+                if self.clash(shape, old, pieces):
+                    return False
+            for other in shapes[:index]:
+                if self.clash(shape, other, pieces):
+                    return False
+        return True
+
+    # ------------------------------------------------------------------------------
+    # Placing and taking back
+    # ------------------------------------------------------------------------------
+
+    def place(self, shapes):
+        mark = len(self.shapes)
+        for shape in shapes:
+            for key in self.keys(shape):
+                self.buckets.setdefault((shape.layer, key), []).append(len(self.shapes))
+            self.shapes.append(shape)
+        return mark
+
+    def undo(self, mark):
+        for index in range(len(self.shapes) - 1, mark - 1, -1):
+            shape = self.shapes[index]
+            for key in self.keys(shape):
+                self.buckets[(shape.layer, key)].pop()
+        del self.shapes[mark:]

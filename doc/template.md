@@ -24,7 +24,8 @@ The row is described by the items in the table below.
 | Gate track | y = 0.42 um, gate contacts of the nMOS row | Cnt.e, Gat.d |
 | Contacted pitch | 0.51 um | Gat.a, Cnt.f, Cnt.a |
 | Metal1 straps | start at y = 0.68 um, clear of a wire on the gate track | M1.a, M1.b |
-| Cell Metal2 | horizontal runs on y = 0.825 and 1.235 um only | V1.a, V1.c1, M2.c, M2.b |
+| Cell Metal2 | horizontal runs only, on y = 0.83 and 1.24 um over the nMOS row and on the Metal1 tracks at 0.42 um and from 1.68 um up | V1.a, M2.c, M2.b |
+| Pin grid | Metal2 tracks at x = 0.24 um plus 0.48 um steps, crossing the inner Metal1 tracks | the site |
 | Devices | `sg13_lv_nmos` and `sg13_lv_pmos`, l = 0.13 um, straight vertical GatPoly | Gat.a |
 
 The rail width follows from a Via1 landing on the first inner track. A Via1 of 0.19 um with
@@ -58,37 +59,52 @@ output is pulled down through the pass network while its pMOS only restores the 
 
 ## 4. Cell structure
 
-A DCVSPG cell of two single-control terms, such as `dcvspg_xor2` and `dcvspg_mux2`, is drawn as
-two nMOS strips and one pMOS strip. The f network forms the left strip (D0, C0, Z, C1, D1) and
-the f-bar network the mirrored right strip (D1', C1, Z_N, C0, D0'). Each diffusion carries one
-contact and a Metal1 strap. The parts of the cell are listed in the table below.
+Every DCVSPG cell is drawn by one recipe (`src/ebpass/layout/stack.py`) from the f and f-bar
+networks that `ebpass.passnet` gives it, so a change in a network shows in the layout and in
+LVS. The f network is cut into diffusion strips along Euler trails, so that series devices
+share their inner nodes, and the f-bar strips are laid as its mirror image beside it. Strips
+that meet on one net share that column. Every column and gate sits on the contacted pitch
+(0.51 um), except that a gate beside a column that rises into the gap (Z, Z_N, F, F_N or an
+nMOS source on VDD) keeps 0.435 um from it, so that a Via1 pad on the gate clears the riser.
 
-| Part | Layers | Position |
-|------|--------|----------|
-| C1 gates | GatPoly joined under the nMOS row, contacted between the strips on a Metal1 strap | y = 1.14 um |
-| C0 gates | contacts at the outer gates, joined in Metal1 | gate track |
-| Pass sources shared by both strips (`dcvspg_xor2`) | Metal2 runs over the nMOS row | y = 0.825 and 1.235 um |
-| Z and Z_N | Metal1 risers from the nMOS drains into the pMOS drains | columns 2 and 5 |
-| pMOS driving Z | gate comes down into the gap and crosses to the Z_N riser in GatPoly | y = 1.65 um |
-| pMOS driving Z_N | gate contact under the pMOS row, Metal1 to the Z riser | y = 2.215 um |
+The cross-coupled pMOS pair takes the pMOS row at a pitch of 0.82 um, either with its drains
+over the two outputs or past one end of the nMOS row. At drive 2 the routed drive-1 cell is
+kept whole, its outputs become the inner nets F and F_N, and one output inverter is added past
+each end of the rows (or both past one end), on the side of the pair drain that feeds it. The
+inverter input reaches its gates through one straight GatPoly gate, shared by the nMOS and the
+first pMOS finger, and a GatPoly comb under the other pMOS fingers.
 
-The nMOS strips are 0.74 um apart (contact column to contact column), which leaves 0.44 um of
-field between them for the C1 contact (Cnt.e on both sides). The pMOS strip then has a pitch of
-0.88 um, so that its drains line up with the nMOS outputs, and a gate contact pad keeps more than
-M1.b from the drain riser beside it. Which pass sources need a Metal2 run, and on which level, follows from the nets of
-the network that `ebpass.passnet` gives the cell, so a change in the network shows in the layout
-and in LVS.
+Each net is then joined on one horizontal lane, and the search backs out of a lane that breaks
+a rule. The lanes are listed in the table below.
+
+| Lane | Layer | Height | Reached from |
+|------|-------|--------|--------------|
+| Track under the nMOS row | Metal1 | y = 0.42 um | nMOS straps run down, nMOS gates contacted below the row |
+| Levels over the nMOS row | Metal2 | y = 0.42, 0.83 and 1.24 um | Via1 on an nMOS strap |
+| Gap and upper tracks | Metal1 or Metal2 | y = 1.68, 2.10, 2.52 and 2.94 um | risers, pMOS drain drops, gate contacts |
+| Inner gap tracks | Metal1 | y = 1.89 and 2.26 um | as above, for nets that carry no pin |
+| GatPoly runs | GatPoly | y = 1.715 and 1.985 um | gates, and contacts on risers; spans up to 2.04 um |
+
+Every shape is checked against the rule table as it is placed: the space of each layer, the
+same net included where its own metal does not fill the gap, GatPoly to Activ (Gat.d), a
+contact on GatPoly to Activ (Cnt.e) and a contact on Activ to GatPoly (Cnt.f). Merged Metal1 and
+Metal2 pieces must hold the least area (M1.d, M2.d). Placements are tried narrowest first, and
+the first that routes is recorded in `src/ebpass/layout/hints.toml` by `make hints`, so that a
+build tries it before searching again.
 
 ## 5. Pins and Metal2
 
-Pins are on Metal1: the diffusion straps of the pass sources, the C1 strap, the C0 run on the
-gate track and the output risers. Every signal pin crosses at least one Metal1 track
-(y = 0.42 um to 2.94 um in steps of 0.42 um), where the router can land a Via1. `dcvspg_mux2` uses no Metal2. In `dcvspg_xor2` the pass
-sources A and A_N each appear in both strips and are joined by a horizontal Metal2 run below
-y = 1.34 um, which the LEF lists in the pin's port. A vertical Metal2 route can cross that cell
-only above this height. The pins are not aligned to the Metal2 tracks, because
-the contacted pitch (0.51 um) differs from the site width (0.48 um). Router access to them is
-proven only once a routed block is built, and until then it is an open item in the pending list.
+Every signal pin holds a point where a vertical Metal2 track (x = 0.24 um plus steps of 0.48 um)
+crosses an inner Metal1 track, with a Via1 landing that the kit's rules allow: the cut (V1.a)
+with V1.c of Metal1 on all sides and V1.c1 on two opposite sides, and a Metal2 pad of M2.c and
+M2.c1 that keeps M2.b from all cell Metal2 of other nets. The pin pad is 0.29 x 0.21 um. Where
+that pad would leave a notch beside its own riser, it is stretched to the riser. Because a
+flipped cell is placed on whole sites, the grid holds in either orientation.
+
+Cell Metal2 is horizontal and lies only on the lanes of section 4. The LEF lists the Metal2 of
+a pin in its port and all other Metal2 as OBS. `tests/test_pin_grid.py` checks every built LEF
+and fails on a pin moved 0.01 um off its track. Whether a router reaches every pin in a placed
+row is shown only by the routed block, which is not built yet.
 
 ## 6. Cell areas
 
