@@ -231,3 +231,64 @@ Case 5 is not fully fixed within the specification's order, in which the first f
 lu8 pass every check before anything else is drawn. A gap of two sites (0.96 um) between two
 cells of a routed row leaves 0.48 um between their NWell overhangs of 0.24 um, under NW.b
 (0.62 um), so the routed block needs a fill cell before lu8 can pass every check.
+
+4. Revision 2
+=============
+
+The plan was revised after ``dcvspg_xor2`` and ``dcvspg_mux2`` were signed off: drive 2 for every
+DCVSPG cell, the full-adder pin roles and networks, the pin grid and the tracks, and a routed
+block that lu8 gives before fill cells exist. One review read the revision against the
+specification and simulated the carry. Its findings, the fix taken into the plan and the test
+or run that covers each one are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - A chain of eight ``dcvspg_fa_carry`` schematics (each loaded by the next carry, one sum
+       cell and 1 fF) took 157 ps a stage at the typical corner and 252 ps at the slow corner,
+       so eight stages take 1.26 ns against the reference's whole 1.18 ns path. The
+       carry-select fallback needed a carry-in tied to a constant, which only the tie cells
+       give.
+     - high
+     - Drive 2 for every DCVSPG cell (a buffered carry probed at 103 ps and 163 ps a stage),
+       and a carry-path study that chooses among ripple, carry select and a conditional-sum
+       tree of cells 1 to 4 with no constant input.
+     - The spec rows ``carry_stage_typ`` and ``carry_stage_slow`` on the extracted
+       ``dcvspg_fa_carry_x2`` (``benches/carry_chain.sp``). Both miss on the drawn cells and
+       stand as pending rows with the measured values. The study is a pending row.
+   * - R13
+     - co and co_N left lu8 from a drive-1 ``dcvspg_fa_carry``, an unbuffered DCVSPG output on
+       a port, which breaks family rule 1. The routed block's row of unused cells did the same
+       with its drive-1 outputs.
+     - medium
+     - Every lu8 output port is driven by a drive-2 cell, and drive-1 outputs of that row feed
+       control inputs of other cells.
+     - The family-rule test on the lu8 and routed-block netlists, which comes with the macro and
+       stands as a pending row. The pin roles it reads are recorded with each cell and checked
+       against its networks by ``tests/test_passnet.py``.
+   * - R14
+     - The kit's technology LEF puts Metal2 at a 0.48 um pitch from offset 0, half a pitch from
+       every pin, and the ORFS platform uses a 0.48 um Metal1 pitch and a 0.42 um Metal2 pitch,
+       which meet the template's tracks only at the rails.
+     - medium
+     - Every pin holds a Via1 landing where a Metal2 track (0.24 um plus steps of 0.48 um)
+       crosses an inner Metal1 track, and every OpenROAD run on ebpass cells writes its own
+       tracks.
+     - ``tests/test_pin_grid.py`` on every built LEF, with hand-made pins moved 0.01 um off
+       the grid. The routed block, which reports access points off a track, is a pending row.
+
+The review also checked the items below and found them sound. None of them has a test of its
+own yet.
+
+* Both full-adder networks compute their functions with a stack of 2 and no floating inner
+  node (the switch-level proof in ``tests/test_passnet.py`` covers the function and the stack).
+* The complementary carry rails switch break-before-make, so no crowbar current flows.
+* The carry chain reaches both rails at the slow corner (the swing bench will measure it).
+* A shorter last row breaks no NWell, tie or pSD rule at its end.

@@ -95,9 +95,9 @@ def expected(table):
         "contacted_pitch": rule["Gat.a"] + 2 * rule["Cnt.f"] + rule["Cnt.a"],
     }
 
-    # straps clear the gate-track wire; the first Metal2 level keeps M2.b from a router's
+    # straps clear a pin pad on the gate track; the first Metal2 level keeps M2.b from a router's
     # Metal2 pad on the first track, and the second is one Metal2 pitch higher
-    strap_bottom = TRACK + rule["M1.a"] / 2 + rule["M1.b"]
+    strap_bottom = TRACK + rule["V1.a"] / 2 + rule["V1.c"] + rule["M1.b"]
     metal2 = rule["V1.a"] + 2 * rule["M2.c"]
     first_level = TRACK + metal2 + rule["M2.b"]
     second_level = first_level + metal2 + rule["M2.b"]
@@ -122,7 +122,7 @@ def test_packaged_template():
     assert (row.psd_bottom, row.psd_top) == pytest.approx((2.18, 3.18), abs=1e-9)
     assert row.contacted_pitch == pytest.approx(0.51, abs=1e-9)
     assert 1.60 - 1e-9 <= row.nwell_bottom <= 2.17 + 1e-9
-    assert row.strap_bottom == pytest.approx(0.68, abs=1e-9)
+    assert row.strap_bottom == pytest.approx(0.705, abs=1e-9)
     assert row.metal2_levels == pytest.approx((0.83, 1.24), abs=1e-9)
 
 

@@ -84,11 +84,9 @@ class Frame:
         self.pmos_bottom, self.pmos_top = nm(template.pmos_bottom), nm(template.pmos_top)
         self.nmos_contact = self.nmos_top - self.diffusion_end
         self.pmos_contact = (self.pmos_bottom + self.pmos_top) // 2
-        # nMOS straps run down to M1.b above a pin pad on the first track, so that every
-        # strap alone holds the least Metal1 area
-        track = nm(template.track_pitch)
-        self.nmos_strap = (track + nm(rules["V1.a"]) // 2 + nm(rules["V1.c"]) + nm(rules["M1.b"]),
-                           self.nmos_contact + self.contact + self.endcap)
+        # nMOS straps run down to the template's strap bottom, so that every strap alone
+        # holds the least Metal1 area
+        self.nmos_strap = (nm(template.strap_bottom), self.nmos_contact + self.contact + self.endcap)
         self.pmos_strap = (self.pmos_contact - self.contact - self.endcap,
                            self.pmos_contact + self.contact + self.endcap)
         self.nmos_gate = (self.nmos_bottom - self.gate_end, self.nmos_top + self.gate_end)

@@ -107,9 +107,11 @@ def build(rules=None):
 
     contacted_pitch = _grid(rules["Gat.a"] + 2 * rules["Cnt.f"] + rules["Cnt.a"], grid)
 
+    # nMOS straps stop M1.b above a pin pad (a Via1 landing) on the track under the row
+    strap_bottom = _grid(gate_track + rules["V1.a"] / 2 + rules["V1.c"] + rules["M1.b"], grid)
+
     # Metal2 levels over the nMOS row keep M2.b from a router's Metal2 pad on a pin on the
     # track under the row, so that pins there stay reachable
-    strap_bottom = _grid(gate_track + rules["M1.a"] / 2 + rules["M1.b"], grid)
     metal2_half = rules["V1.a"] / 2 + rules["M2.c"]
     level_low = _grid(gate_track + 2 * metal2_half + rules["M2.b"], grid)
     metal2_pitch = 2 * metal2_half + rules["M2.b"]

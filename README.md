@@ -20,25 +20,31 @@ The tool is used through the four commands below.
 | Command | Purpose |
 |---------|---------|
 | `ebpass synth --vars A,B,C,D --minterms 0,2,3,5,7,8,9,10,11,13,15 --style both` | pass function of a truth table in BTS and minimal form (`--style bts` or `minimal` for one), with transistor counts, stack heights and the switch-level proof (`--json` for tools) |
-| `ebpass cell dcvspg_xor2 --drive 1 --out build/cells` | GDS, LEF and Verilog of one cell |
+| `ebpass cell dcvspg_xor2 --drive 1 --out build/cells` | GDS, LEF and Verilog of one cell (`--drive 2` writes `dcvspg_xor2_x2`) |
 | `ebpass macro lu8 --bits 8 --out build/lu8` | the lu8 macro and its block LEF |
 | `ebpass check` | switch-level proof of every cell network against its truth table |
 | `ebpass site --out build/cells` | the site LEF of the row |
+| `ebpass hints` | searches the placement of every cell and records it in `src/ebpass/layout/hints.toml` |
 | `make drc lvs char block` | sign-off steps on the built library |
 
-At this stage `ebpass cell` builds `dcvspg_xor2` and `dcvspg_mux2` at drive 1, and their networks
-are the BTS forms that `ebpass synth` gives for their tables. `ebpass macro` is not built yet.
-The make targets of this stage are `cells`, `drc`, `lvs`, `views` (copies the built LEF and
-Verilog into `lef/` and `verilog/`), `synth-speed` (run times of synth on fixed-seed random
-tables) and `test`, and `char` and `block` come with characterisation and the macro. An unknown
-cell or drive, a bad truth table, or an output folder that cannot be written, gives one line on
-stderr and exit status 2, and nothing is left half-written.
+At this stage `ebpass cell` builds `dcvspg_xor2`, `dcvspg_mux2`, `dcvspg_fa_sum` and
+`dcvspg_fa_carry` at drives 1 and 2, all from one recipe that takes the BTS networks that
+`ebpass synth` gives for their tables. Each build tries the placement recorded in the hints file
+first and searches only when that placement no longer routes, which takes up to a few minutes
+for a full-adder cell; `make hints` renews the file. `ebpass macro` is not built yet. The make
+targets of this stage are `cells`, `drc`, `lvs`, `views` (copies the built LEF and Verilog into
+`lef/` and `verilog/`), `hints`, `synth-speed` (run times of synth on fixed-seed random tables)
+and `test`, and `char` and `block` come with characterisation and the macro. An unknown cell or
+drive, a bad truth table, a garbled hints file, or an output folder that cannot be written,
+gives one line on stderr and exit status 2, and nothing is left half-written.
 
 `ebpass synth` takes up to 8 variables, the first being the most significant bit of the minterm
 number. The minimal search stops after `--node-limit` nodes (100000 by default) and then prints
 its cover as "best found, not proved minimal". A form that fails the switch-level proof gives
 exit status 1. The method and the recomputed examples of the Radhakrishnan paper are in
-doc/radhakrishnan.md.
+*ebpass synth and the Radhakrishnan examples*. The row template and the cell recipe are
+described in *ebpass row template*, and the full-adder pair, the pin roles and drive 2 in
+*ebpass full-adder pair and drive 2*.
 
 ## 3. Set-up
 

@@ -23,7 +23,7 @@ The row is described by the items in the table below.
 | pMOS row | Activ from y = 2.48 um to 2.88 um (w = 0.40 um) | pSD.i, pSD.d1 |
 | Gate track | y = 0.42 um, gate contacts of the nMOS row | Cnt.e, Gat.d |
 | Contacted pitch | 0.51 um | Gat.a, Cnt.f, Cnt.a |
-| Metal1 straps | start at y = 0.68 um, clear of a wire on the gate track | M1.a, M1.b |
+| Metal1 straps | start at y = 0.705 um, clear of a pin pad on the gate track | V1.a, V1.c, M1.b |
 | Cell Metal2 | horizontal runs only, on y = 0.83 and 1.24 um over the nMOS row and on the Metal1 tracks at 0.42 um and from 1.68 um up | V1.a, M2.c, M2.b |
 | Pin grid | Metal2 tracks at x = 0.24 um plus 0.48 um steps, crossing the inner Metal1 tracks | the site |
 | Devices | `sg13_lv_nmos` and `sg13_lv_pmos`, l = 0.13 um, straight vertical GatPoly | Gat.a |
@@ -108,11 +108,17 @@ row is shown only by the routed block, which is not built yet.
 
 ## 6. Cell areas
 
-Each cell is 7 sites wide. The table below compares the areas with the kit cells of the same
-function, from `make cells` and the SIZE lines of the kit's `sg13g2_stdcell` LEF. Note that the
-ebpass cells take both rails of every input and give both rails of the output.
+The sizes of the drive-1 cells are compared below with the kit cells of the same function, from
+`make cells` at commit ffec92c and the SIZE lines of the kit's `sg13g2_stdcell` LEF. Note that
+the ebpass cells take both rails of every input and give both rails of the output. The kit has
+no full adder, and the drive-2 cells are listed in *ebpass full-adder pair and drive 2*.
 
 | Cell | Size (um) | Area (um2) | Kit cell | Kit area (um2) | Ratio |
 |------|-----------|------------|----------|----------------|-------|
-| `dcvspg_xor2` | 3.36 x 3.36 | 11.29 | `sg13g2_xor2_1` | 14.52 | 0.78 |
-| `dcvspg_mux2` | 3.36 x 3.36 | 11.29 | `sg13g2_mux2_1` | 18.14 | 0.62 |
+| `dcvspg_xor2` | 3.84 x 3.36 | 12.90 | `sg13g2_xor2_1` | 14.52 | 0.89 |
+| `dcvspg_mux2` | 3.84 x 3.36 | 12.90 | `sg13g2_mux2_1` | 18.14 | 0.71 |
+| `dcvspg_fa_sum` | 10.08 x 3.36 | 33.87 | none | | |
+| `dcvspg_fa_carry` | 11.52 x 3.36 | 38.71 | none | | |
+
+The general recipe draws `dcvspg_xor2` and `dcvspg_mux2` one site wider than the earlier recipe
+for two single-control terms did, because a gate beside an output riser keeps 0.435 um from it.
