@@ -92,6 +92,23 @@ def test_built_pins_move_off_grid(path):
     assert not kept, "\n".join(kept)
 
 
+# Listed miss: moved 0.01 um along its track, a built pin may keep its point, so the test
+# of every move on every built pin fails and is kept as an expected failure.
+@pytest.mark.xfail(strict=True, reason="pads stretched to their own riser and the 0.30 um "
+                   "Via1 landing pads on gates hold their point with slack along the track")
+def test_built_pins_lose_every_point_in_every_move():
+    kept = []
+    for path in BUILT:
+        for macro in built_macros(path):
+            points, _ = pingrid.check(macro, TABLE)
+            for name, found in points.items():
+                for label, (dx, dy) in MOVES.items():
+                    still = pingrid.access_points(moved(macro, name, dx, dy), name, TABLE)
+                    kept += [f"{macro.name}/{name} keeps ({x}, {y}) nm when moved {label}"
+                             for x, y in found if (x, y) in still]
+    assert not kept, "\n".join(kept)
+
+
 # ------------------------------------------------------------------------------
 # Pins on and off the grid
 # ------------------------------------------------------------------------------
