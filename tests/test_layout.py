@@ -359,7 +359,7 @@ def test_recipe_without_room_fails(monkeypatch):
 
 # Example 3 of the Radhakrishnan paper in BTS form has a stack of 3 and constant sources,
 # which no library cell has yet. The hint only saves the search.
-EXAMPLE3_HINT = (221, None)
+EXAMPLE3_HINT = (492, None)
 
 
 def test_stack_of_three(tmp_path):

@@ -196,7 +196,7 @@ def rows_of(gate):
         names.update({f.a: fbar.a, f.b: fbar.b})
 
     rows = []
-    for pieces in decompositions(gate.f.switches):
+    for pieces in decompositions(gate.f.switches, output=gate.f.output):
         for order in orderings(pieces):
             # f-bar has the same switches with other sources, so only its nets are renamed
             mirror = [strip.renamed(names, gates=False).reversed() for strip in reversed(order)]
@@ -216,7 +216,7 @@ def pmos_offsets(frame, nmos, nmos_x, nmos_gate_x, pmos, pitch, outputs):
                for i, other in enumerate(nmos[0]) if other == net]
     for (i, j), (k, l) in ((a, b) for a in aligned for b in aligned if a[1] < b[1]):
         step = nmos_x[k] - nmos_x[i]
-        if step > 0 and step % ((l - j) * 10) == 0 and step // (l - j) >= pitch:
+        if step > 0 and step % ((l - j) * 5) == 0 and step // (l - j) >= pitch:
             options.add((step // (l - j), nmos_x[i] - j * (step // (l - j))))
     for i, j in aligned:
         options.add((pitch, nmos_x[i] - j * pitch))
@@ -320,7 +320,8 @@ def placements(frame, gate, pitches):
                 options.update(pmos_offsets(frame, nmos, nmos_x, nmos_gate_x, pmos, pitch, outputs))
             for pitch, offset in sorted(options):
                 pmos_x = [offset + j * pitch for j in range(size)]
-                pmos_gate_x = [x + pitch // 2 if g else None for x, g in zip(pmos_x, pmos[1])]
+                # a gate off the middle by 2.5 nm goes to the grid on its left
+                pmos_gate_x = [x + pitch // 10 * 5 if g else None for x, g in zip(pmos_x, pmos[1])]
                 low = min(-frame.margin, pmos_x[0] - frame.pmos_margin) + frame.margin
                 high = max(nmos_x[-1] + frame.margin, pmos_x[-1] + frame.pmos_margin) - frame.margin
                 used = high - low + 2 * frame.margin

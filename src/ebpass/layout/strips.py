@@ -92,8 +92,27 @@ def trails(switches, start_rank=0, reverse=False):
     return pieces
 
 
-def decompositions(switches, limit=4):
+def output_strip(switches, output):
+    """The two switches on the output as one strip (x, output, y), and trails of the rest."""
+    top = [switch for switch in switches if output in (switch.a, switch.b)]
+    if len(top) != 2:
+        return None
+    (first, second), rest = top, [switch for switch in switches if switch not in top]
+    ends = [switch.a if switch.b == output else switch.b for switch in top]
+    strip = Strip((ends[0], output, ends[1]), (first.gate, second.gate))
+    return tuple(trails(rest)) + (strip,) if rest else (strip,)
+
+
+def decompositions(switches, limit=4, output=None):
+    """Ways to cut a network into strips, fewest strips first. Where the output has two
+    switches, one way keeps them as a strip of their own, so that the outputs of f and f-bar
+    can meet in the middle of the row."""
     found = []
+    if output is not None:
+        pieces = output_strip(switches, output)
+        if pieces is not None:
+            key = frozenset(pieces) | frozenset(piece.reversed() for piece in pieces)
+            found.append((key, pieces))
     for rank in range(len(switches)):
         for reverse in (False, True):
             pieces = tuple(trails(switches, rank, reverse))
