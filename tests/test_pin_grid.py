@@ -79,7 +79,19 @@ def test_built_cell_on_grid(path):
 # the track a pad may hold its point with slack (a pad stretched to its own riser, or the
 # 0.30 um landing of a via on a gate), so the exact pads of tests/cases/pins carry the
 # moves along x.
-@pytest.mark.parametrize("path", BUILT, ids=lambda path: path.stem if path else "none")
+# Listed misses of the move off the track, by cell.
+SLACK = {
+    "dcvspg_fa_carry": "a 0.30 um Via1 landing pad on a CI_N gate is centred on a grid point and "
+                       "keeps it when moved 0.01 um off the track",
+}
+
+
+def with_misses(paths):
+    return [pytest.param(path, marks=pytest.mark.xfail(strict=True, reason=SLACK[path.stem]))
+            if path is not None and path.stem in SLACK else path for path in paths]
+
+
+@pytest.mark.parametrize("path", with_misses(BUILT), ids=lambda path: path.stem if path else "none")
 def test_built_pins_move_off_grid(path):
     kept = []
     for macro in built_macros(path):

@@ -77,29 +77,31 @@ worse edge per stage.
 
 The plan's schematic probe gave 157 ps a stage at the typical corner and 252 ps at the slow
 corner unbuffered, and 103 ps and 163 ps at drive 2. The drawn cells were measured on the
-netlists that `signoff extract` writes, by the spec rows of `signoff run` at commit ffec92c.
-The results are listed in the table below.
+netlists that `signoff extract` writes, by the spec rows of `signoff run` at commit fa5a8e2. The
+same bench on the committed CDL (`signoff sim signoff/ebpass.toml carry_chain --schematic`)
+gives 95.6 ps and 153.6 ps. The results are listed in the table below.
 
 | Chain | Typical (ps) | Slow (ps) | Limit (ps) |
 |-------|--------------|-----------|------------|
 | `dcvspg_fa_carry_x2`, extracted | 145.6 | 240.8 | 103 and 163 |
-| `dcvspg_fa_carry`, extracted | 249.1 | 411.8 | 157 and 252, printed only |
+| `dcvspg_fa_carry`, extracted | 192.7 | 318.0 | 157 and 252, printed only |
 
-Both chains miss, and the rows stand in signoff/pending with these values. The wiring of the
-drawn cells is the cause. In `dcvspg_fa_carry_x2` F_N carries 4.7 fF of wiring and F 2.4 fF,
-against about 0.7 fF on each of the inner nodes, because the narrowest placement that routes
-puts the cross-coupled pair at one end of the cell while Z_N leaves the network 6.3 um away. No
-placement with the pair's drains over the network outputs routes in the present recipe, with
-up to 20000 tries each.
+Both chains miss, and the rows of drive 2 stand in signoff/pending with these values. The
+wiring of the drawn cells is the cause. At drive 1 each network keeps its two output switches
+as a strip of their own, so that Z and Z_N meet in the middle of the row under the pair, and
+Z and Z_N rise straight into its drains. At drive 2 that arrangement leaves no lane for F and
+F_N to reach inverters past the cell's ends, because the four gate nets take the Metal2 lanes
+across the middle. Drive 2 therefore takes a wider arrangement with the pair at one end, where
+F_N carries 4.7 fF of wiring and F 2.4 fF, against about 0.7 fF on each inner node.
 
 ## 6. Areas
 
-The sizes of the drawn cells, from `make cells` at commit ffec92c, are given below.
+The sizes of the drawn cells, from `make cells` at commit fa5a8e2, are given below.
 
 | Cell | Size (um) | Area (um2) |
 |------|-----------|------------|
 | `dcvspg_fa_sum` | 10.08 x 3.36 | 33.87 |
-| `dcvspg_fa_carry` | 11.52 x 3.36 | 38.71 |
+| `dcvspg_fa_carry` | 9.60 x 3.36 | 32.26 |
 | `dcvspg_fa_sum_x2` | 14.88 x 3.36 | 50.00 |
 | `dcvspg_fa_carry_x2` | 16.32 x 3.36 | 54.84 |
 | `dcvspg_xor2_x2` | 8.64 x 3.36 | 29.03 |

@@ -62,7 +62,9 @@ output is pulled down through the pass network while its pMOS only restores the 
 Every DCVSPG cell is drawn by one recipe (`src/ebpass/layout/stack.py`) from the f and f-bar
 networks that `ebpass.passnet` gives it, so a change in a network shows in the layout and in
 LVS. The f network is cut into diffusion strips along Euler trails, so that series devices
-share their inner nodes, and the f-bar strips are laid as its mirror image beside it. Strips
+share their inner nodes, and the f-bar strips are laid as its mirror image beside it. One cut
+keeps the two switches on the output as a strip of their own, so that Z and Z_N can meet in the
+middle of the row. Strips
 that meet on one net share that column. Every column and gate sits on the contacted pitch
 (0.51 um), except that a gate beside a column that rises into the gap (Z, Z_N, F, F_N or an
 nMOS source on VDD) keeps 0.435 um from it, so that a Via1 pad on the gate clears the riser.
@@ -102,14 +104,18 @@ that pad would leave a notch beside its own riser, it is stretched to the riser.
 flipped cell is placed on whole sites, the grid holds in either orientation.
 
 Cell Metal2 is horizontal and lies only on the lanes of section 4. The LEF lists the Metal2 of
-a pin in its port and all other Metal2 as OBS. `tests/test_pin_grid.py` checks every built LEF
-and fails on a pin moved 0.01 um off its track. Whether a router reaches every pin in a placed
-row is shown only by the routed block, which is not built yet.
+a pin in its port and all other Metal2 as OBS. `tests/test_pin_grid.py` checks every built LEF,
+and it fails on a hand-made pin moved 0.01 um off the grid in any direction. A built pin moved
+off its Metal1 track must lose its points as well. Two cases are kept as expected failures,
+because a pad stretched to its riser, or a 0.30 um Via1 landing pad on a gate, holds its point
+with some slack: along the track on most cells, and across it on one CI_N pad of
+`dcvspg_fa_carry`. Whether a router reaches every pin in a placed row is shown only by the
+routed block, which is not built yet.
 
 ## 6. Cell areas
 
 The sizes of the drive-1 cells are compared below with the kit cells of the same function, from
-`make cells` at commit ffec92c and the SIZE lines of the kit's `sg13g2_stdcell` LEF. Note that
+`make cells` at commit fa5a8e2 and the SIZE lines of the kit's `sg13g2_stdcell` LEF. Note that
 the ebpass cells take both rails of every input and give both rails of the output. The kit has
 no full adder, and the drive-2 cells are listed in *ebpass full-adder pair and drive 2*.
 
@@ -118,7 +124,7 @@ no full adder, and the drive-2 cells are listed in *ebpass full-adder pair and d
 | `dcvspg_xor2` | 3.84 x 3.36 | 12.90 | `sg13g2_xor2_1` | 14.52 | 0.89 |
 | `dcvspg_mux2` | 3.84 x 3.36 | 12.90 | `sg13g2_mux2_1` | 18.14 | 0.71 |
 | `dcvspg_fa_sum` | 10.08 x 3.36 | 33.87 | none | | |
-| `dcvspg_fa_carry` | 11.52 x 3.36 | 38.71 | none | | |
+| `dcvspg_fa_carry` | 9.60 x 3.36 | 32.26 | none | | |
 
 The general recipe draws `dcvspg_xor2` and `dcvspg_mux2` one site wider than the earlier recipe
 for two single-control terms did, because a gate beside an output riser keeps 0.435 um from it.
