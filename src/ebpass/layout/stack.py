@@ -903,13 +903,13 @@ def draw(name, gate, template, ports, drive=1, hint=None):
             else:
                 continue
             placement, shapes, found = buffers, extra, (index, sides)
-        cell = _cell(name, frame, placement, ports, gate, drive)
+        cell = _cell(name, frame, placement, ports)
         _finish(cell, shapes, pins)
         return cell, found
     raise RecipeError(f"no placement of {name} routes within {LAYOUT_BUDGET} placements")
 
 
-def _cell(name, frame, placement, ports, gate, drive):
+def _cell(name, frame, placement, ports):
     cell = CellLayout(name, placement.width / NM, frame.height / NM)
     outputs = ("Z", "Z_N")
     for port in ports:
