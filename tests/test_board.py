@@ -79,7 +79,7 @@ def test_same_net_gap_must_be_filled():
 
 @pytest.mark.parametrize("order", [1, -1], ids=["first", "last"])
 def test_covered_in_either_order(order):
-    pieces = [Rect("Metal1", 0, 0, 100, 100), Rect("Metal1", 100, 0, 200, 100)][::order]
+    pieces = [(0, 0, 100, 100), (100, 0, 200, 100)][::order]
     assert covered((0, 0, 200, 100), pieces)
     assert not covered((0, 0, 205, 100), pieces)
 

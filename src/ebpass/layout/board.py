@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 NM = 1000
 
@@ -21,14 +21,12 @@ class Rect:
     y1:    int
     net:   str | None = None
     role:  str = ""
+    box:   tuple = field(init=False, repr=False, compare=False)
 
     def __post_init__(self):
         if self.x1 <= self.x0 or self.y1 <= self.y0:
             raise ValueError(f"empty {self.layer} rectangle {self.x0} {self.y0} {self.x1} {self.y1}")
-
-    @property
-    def area(self):
-        return (self.x1 - self.x0) * (self.y1 - self.y0)
+        object.__setattr__(self, "box", (self.x0, self.y0, self.x1, self.y1))
 
 
 def box(layer, x, y, half_x, half_y, net=None, role=""):
@@ -39,13 +37,16 @@ def span(layer, x0, y0, x1, y1, net=None, role=""):
     return Rect(layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1), net, role)
 
 
+# Boxes are (x0, y0, x1, y1) in nm.
+
 def gaps(a, b):
-    dx = max(0, b.x0 - a.x1, a.x0 - b.x1)
-    dy = max(0, b.y0 - a.y1, a.y0 - b.y1)
+    dx = max(0, b[0] - a[2], a[0] - b[2])
+    dy = max(0, b[1] - a[3], a[1] - b[3])
     return dx, dy
 
 
-def distance(a, b):
+def spacing(a, b):
+    """Space between two boxes; the kit deck measures a corner on its diagonal."""
     dx, dy = gaps(a, b)
     if dx and dy:
         return math.hypot(dx, dy)
@@ -63,24 +64,24 @@ def between(a, b):
     return x0, y0, x1, y1
 
 
-def covered(area, pieces):
-    """True when the union of pieces covers the area (x0, y0, x1, y1)."""
+def covered(area, boxes):
+    """True when the union of boxes covers the area."""
     left = [area]
-    for piece in pieces:
+    for piece_x0, piece_y0, piece_x1, piece_y1 in boxes:
         remaining = []
         for x0, y0, x1, y1 in left:
-            if piece.x1 <= x0 or piece.x0 >= x1 or piece.y1 <= y0 or piece.y0 >= y1:
+            if piece_x1 <= x0 or piece_x0 >= x1 or piece_y1 <= y0 or piece_y0 >= y1:
                 remaining.append((x0, y0, x1, y1))
                 continue
-            if piece.y0 > y0:
-                remaining.append((x0, y0, x1, piece.y0))
-            if piece.y1 < y1:
-                remaining.append((x0, piece.y1, x1, y1))
-            middle0, middle1 = max(y0, piece.y0), min(y1, piece.y1)
-            if piece.x0 > x0:
-                remaining.append((x0, middle0, piece.x0, middle1))
-            if piece.x1 < x1:
-                remaining.append((piece.x1, middle0, x1, middle1))
+            if piece_y0 > y0:
+                remaining.append((x0, y0, x1, piece_y0))
+            if piece_y1 < y1:
+                remaining.append((x0, piece_y1, x1, y1))
+            middle0, middle1 = max(y0, piece_y0), min(y1, piece_y1)
+            if piece_x0 > x0:
+                remaining.append((x0, middle0, piece_x0, middle1))
+            if piece_x1 < x1:
+                remaining.append((piece_x1, middle0, x1, middle1))
         left = remaining
         if not left:
             return True
@@ -124,17 +125,17 @@ class Board:
             if new.layer in self.CUTS:
                 if new == old:
                     return False
-                return distance(new, old) < self.space[new.layer]
+                return spacing(new.box, old.box) < self.space[new.layer]
             if new.role == "keepout" and old.role == "keepout":
                 return False
-            dx, dy = gaps(new, old)
+            dx, dy = gaps(new.box, old.box)
             if dx == 0 and dy == 0:
                 return new.net is None or new.net != old.net
-            if distance(new, old) >= self.space.get(new.layer, 0):
+            if spacing(new.box, old.box) >= self.space.get(new.layer, 0):
                 return False
             # one net's pieces closer than the space are fine when its own metal fills the gap
             if new.net is not None and new.net == old.net and new.role != "keepout":
-                same = [piece for piece in pieces if piece.layer == new.layer
+                same = [piece.box for piece in pieces if piece.layer == new.layer
                         and piece.net == new.net and piece.role != "keepout"]
                 return not covered(between(new, old), same)
             return True
@@ -144,13 +145,13 @@ class Board:
             poly = new if new.layer == "GatPoly" else old
             if poly.role == "gate":
                 return False
-            return overlaps(new, old) or distance(new, old) < self.poly_to_activ
+            return overlaps(new, old) or spacing(new.box, old.box) < self.poly_to_activ
         if layers == {"Cont", "Activ"}:
             cut = new if new.layer == "Cont" else old
-            return cut.role == "poly" and distance(new, old) < self.gate_contact_to_activ
+            return cut.role == "poly" and spacing(new.box, old.box) < self.gate_contact_to_activ
         if layers == {"Cont", "GatPoly"}:
             cut = new if new.layer == "Cont" else old
-            return cut.role == "diffusion" and distance(new, old) < self.diffusion_contact_to_poly
+            return cut.role == "diffusion" and spacing(new.box, old.box) < self.diffusion_contact_to_poly
         return False
 
     def inside(self, shape):

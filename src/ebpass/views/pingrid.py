@@ -6,6 +6,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ebpass.layout.board import covered, spacing
 from ebpass.tech import rules as rule_table
 from ebpass.tech.template import SITE_WIDTH, TRACK_PITCH, TRACKS
 from ebpass.views.lef import DIRECTIONS, USES
@@ -171,30 +172,8 @@ def parse(text, source="<text>"):
 # Grid access
 # ------------------------------------------------------------------------------
 
-def covered(boxes, target):
-    """True when the union of boxes holds target, found cell by cell on their edges."""
-    left, bottom, right, top = target
-    parts = [(max(x1, left), max(y1, bottom), min(x2, right), min(y2, top))
-             for x1, y1, x2, y2 in boxes
-             if x1 < right and x2 > left and y1 < top and y2 > bottom]
-    xs = sorted({left, right, *(part[0] for part in parts), *(part[2] for part in parts)})
-    ys = sorted({bottom, top, *(part[1] for part in parts), *(part[3] for part in parts)})
-    for x1, x2 in zip(xs, xs[1:]):
-        for y1, y2 in zip(ys, ys[1:]):
-            if not any(a <= x1 and x2 <= c and b <= y1 and y2 <= d for a, b, c, d in parts):
-                return False
-    return True
-
-
-# The kit deck measures Metal2 space with the euclidian metric, so a corner
-# counts by its diagonal distance.
 def clear(pad, boxes, space):
-    for x1, y1, x2, y2 in boxes:
-        dx = max(0, x1 - pad[2], pad[0] - x2)
-        dy = max(0, y1 - pad[3], pad[1] - y2)
-        if dx * dx + dy * dy < space * space:
-            return False
-    return True
+    return all(spacing(pad, box) >= space for box in boxes)
 
 
 def around(x, y, half):
@@ -230,7 +209,7 @@ def access_points(macro, name, table=None):
     points = []
     for x in columns:
         for y in rows:
-            if not any(covered(metal1, around(x, y, half)) for half in metal1_halves):
+            if not any(covered(around(x, y, half), metal1) for half in metal1_halves):
                 continue
             if any(clear(around(x, y, half), others, space) for half in metal2_halves):
                 points.append((x, y))
