@@ -140,8 +140,9 @@ given in the table below.
      - The contacted gate pitch of 0.51 um leaves no room for a Metal1 wire across a contacted
        diffusion band, so the full adder and dpl_lu cannot be wired on Metal1 alone.
      - medium
-     - Cells may join a net in horizontal Metal2 below y = 1.34 um, and the LEF lists that
-       Metal2 in the net's pin (or as OBS for an inner net). lu8 is routed on Metal1 to Metal4.
+     - Cells may join a net in horizontal Metal2 on the levels over the nMOS row and on the
+       Metal1 tracks of the gap, and the LEF lists that Metal2 in the net's pin (or as OBS for
+       an inner net). lu8 is routed on Metal1 to Metal4.
      - ``lef`` and ``drc`` on each cell (stages 1 and 3) and the routed block (stage 6).
    * - R11
      - A fault entry that rebuilt through the default target would characterise three more

@@ -52,9 +52,10 @@ nMOS Activ starts 0.14 um above the gate contacts on the gate track (Cnt.e), whi
 the nMOS gates more than pSD.j (0.30 um) from the tie's pSD. The pMOS row ends pSD.i (0.30 um)
 inside the pSD band, whose top keeps pSD.d1 (0.03 um) from the NWell tie.
 
-The gap between the rows (1.19 um) holds the gate wiring of the cross-coupled pMOS pair. Its
-height follows from the poly and contact spacing of section 4 and is larger than the 0.62 um
-that NW.c and NW.d alone would ask. The nMOS row is given most of the rest, because a DCVSPG
+The gap between the rows (1.19 um) holds the gate contacts and the lanes of section 4: the
+Metal1 tracks at 1.68 and 2.10 um, the inner tracks at 1.89 and 2.26 um and the GatPoly runs
+that cross the cross-coupled pair's gates. It is larger than the 0.62 um that NW.c and NW.d
+alone would ask. The nMOS row is given most of the rest, because a DCVSPG
 output is pulled down through the pass network while its pMOS only restores the high level.
 
 ## 4. Cell structure
