@@ -4,6 +4,7 @@
 
 from dataclasses import dataclass, field
 
+from ebpass.passnet.dpl import DplGate, Mux
 from ebpass.passnet.synth import synthesise
 from ebpass.passnet.table import TruthTable
 
@@ -53,6 +54,25 @@ class Cell:
                 for variable in self.variables}
 
 
+@dataclass
+class DplCell(Cell):
+    """A double pass-transistor cell, whose network is a multiplexer tree given by hand.
+
+    A variable that reaches a pass source is a pass input even where it also drives gates,
+    because its driver then carries the network's current.
+    """
+
+    tree: Mux = None
+
+    def __post_init__(self):
+        self.function = self.tree
+        self.gate = DplGate(self.tree, self.table)
+
+    def used_roles(self):
+        return {variable: PASS if role == "both" else role
+                for variable, role in super().used_roles().items()}
+
+
 def _cell(name, logic, variables, rule, style, roles):
     return Cell(name, logic, TruthTable.from_function(variables, rule), style, roles)
 
@@ -67,4 +87,9 @@ CELLS = {cell.name: cell for cell in (
           "bts", {"A": PASS, "B": CONTROL, "CI": CONTROL}),
     _cell("dcvspg_fa_carry", "Z = majority of A, B and CI", ("A", "B", "CI"),
           lambda a, b, c: int(a + b + c >= 2), "bts", {"A": PASS, "B": CONTROL, "CI": CONTROL}),
+    DplCell("dpl_lu", "Z by Khedhiri Table 1: A xor B, A or B, A nand B, 0",
+            TruthTable.from_function(("A", "B", "S0", "S1"), lambda a, b, s0, s1: (
+                (a ^ b, a | b, 1 - (a & b), 0)[2 * s0 + s1])),
+            "dpl", {"A": PASS, "B": CONTROL, "S0": PASS, "S1": PASS},
+            tree=Mux("B", Mux("S1", "S0_N", "A_N"), Mux("S0", "S1_N", "A"))),
 )}

@@ -4,6 +4,7 @@
 
 from dataclasses import dataclass, field
 
+from ebpass.passnet.network import NMOS_SWITCH, PMOS_SWITCH
 from ebpass.passnet.table import TruthTable
 
 STACK_LIMIT = 4
@@ -46,7 +47,9 @@ def solve(network, values):
     for switch in network.switches:
         if switch.gate not in values:
             raise ValueError(f"gate net {switch.gate} is neither a rail nor an input of the table")
-        if values[switch.gate]:
+        if switch.kind not in (NMOS_SWITCH, PMOS_SWITCH):
+            raise ValueError(f"switch on {switch.gate} is of unknown kind {switch.kind!r}")
+        if switch.conducts(values):
             edges.append((switch.a, switch.b, 1))
     edges += [(a, b, 0) for a, b in network.wires]
 
@@ -200,4 +203,50 @@ def stack_rule_failures(network, variables, limit=STACK_LIMIT):
         if state.stack is not None and state.stack > limit:
             failures.append(f"{table.label(index)}: {state.stack} series transistors from "
                             f"{state.stack_source} to {network.output}, limit {limit}")
+    return failures
+
+
+# ------------------------------------------------------------------------------
+# Full swing at switch level
+# ------------------------------------------------------------------------------
+
+
+def strong_kind(value):
+    """The device that passes a level without a threshold drop."""
+    return PMOS_SWITCH if value else NMOS_SWITCH
+
+
+def swing_failures(network, table, complement=False):
+    """Vectors on which no conducting path of the strong device type joins the output to a
+    source at its level. Only a network of both device types can pass this."""
+    failures = []
+    for index in range(table.size):
+        expected = table.value(index)
+        if expected is None:
+            continue
+        if complement:
+            expected = 1 - expected
+        values = table.net_values(index)
+        kind = strong_kind(expected)
+        neighbours = {}
+        for switch in network.switches:
+            if switch.kind == kind and switch.conducts(values):
+                neighbours.setdefault(switch.a, []).append(switch.b)
+                neighbours.setdefault(switch.b, []).append(switch.a)
+        for a, b in network.wires:
+            neighbours.setdefault(a, []).append(b)
+            neighbours.setdefault(b, []).append(a)
+
+        seen, pending, reached = {network.output}, [network.output], False
+        while pending and not reached:
+            for neighbour in neighbours.get(pending.pop(), ()):
+                if neighbour in values:
+                    reached = reached or values[neighbour] == expected
+                elif neighbour not in seen:
+                    seen.add(neighbour)
+                    pending.append(neighbour)
+        if not reached:
+            device = "pMOS" if kind == PMOS_SWITCH else "nMOS"
+            failures.append(f"{table.label(index)} (minterm {index}): no {device} path passes "
+                            f"{expected} to {network.output}")
     return failures

@@ -41,12 +41,23 @@ def variable_net(name, positive=True):
 # Switches and networks
 # ------------------------------------------------------------------------------
 
+NMOS_SWITCH = "n"
+PMOS_SWITCH = "p"
+
+
 class Switch(NamedTuple):
-    """One transistor. a is the terminal on the source side of its chain, b the output side."""
+    """One transistor. a is the terminal on the source side of its chain, b the output side.
+
+    An nMOS switch conducts on a high gate and a pMOS switch on a low one.
+    """
 
     gate: str
     a:    str
     b:    str
+    kind: str = NMOS_SWITCH
+
+    def conducts(self, values):
+        return bool(values[self.gate]) == (self.kind == NMOS_SWITCH)
 
 
 @dataclass
