@@ -23,7 +23,7 @@ SITE_NM   = 480
 HEIGHT_NM = 3360
 KIT_LEF   = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 KIT_CELLS = {"dcvspg_xor2": "sg13g2_xor2_1", "dcvspg_mux2": "sg13g2_mux2_1"}
-DRAWN     = [(name, drive) for name in library.CELLS for drive in library.DRIVES]
+DRAWN     = [(name, drive) for name in library.CELLS for drive in library.drives(name)]
 IDS       = [library.cell_name(name, drive) for name, drive in DRAWN]
 KIT_SIZES = {"sg13g2_xor2_1": (3.84, 3.78), "sg13g2_mux2_1": (4.80, 3.78)}
 

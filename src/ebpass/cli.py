@@ -68,9 +68,9 @@ def _publish(files, folder):
 def cell_command(arguments):
     if arguments.name not in library.CELLS:
         raise UsageError(f"unknown cell {arguments.name}; known: {', '.join(library.CELLS)}")
-    if arguments.drive not in library.DRIVES:
+    if arguments.drive not in library.drives(arguments.name):
         raise UsageError(f"unknown drive {arguments.drive} for {arguments.name}; "
-                         f"known: {', '.join(map(str, library.DRIVES))}")
+                         f"known: {', '.join(map(str, library.drives(arguments.name)))}")
     network = NETWORKS[arguments.name]
     proof = network.gate.evaluate()
     if not proof.passed:
@@ -104,7 +104,7 @@ def cell_command(arguments):
 def hints_command(arguments):
     found = {}
     for name in library.CELLS:
-        for drive in library.DRIVES:
+        for drive in library.drives(name):
             try:
                 _, found[library.cell_name(name, drive)] = library.search(name, drive)
             except (RecipeError, TemplateError, RuleTableError) as error:

@@ -6,18 +6,24 @@ import sys
 import tomllib
 from pathlib import Path
 
-from ebpass.layout import stack
+from ebpass.layout import dpl, stack
 from ebpass.passnet import CELLS as NETWORKS
 from ebpass.tech import template as row_template
 
 DRIVES = (1, 2)
-CELLS = ("dcvspg_xor2", "dcvspg_mux2", "dcvspg_fa_sum", "dcvspg_fa_carry")
+CELLS = ("dcvspg_xor2", "dcvspg_mux2", "dcvspg_fa_sum", "dcvspg_fa_carry", "dpl_lu")
+# restoring output inverters already, so one drive
+SINGLE_DRIVE = ("dpl_lu",)
 SUFFIX = {1: "", 2: "_x2"}
 HINTS = Path(__file__).with_name("hints.toml")
 
 
 class HintError(Exception):
     pass
+
+
+def drives(name):
+    return (1,) if name in SINGLE_DRIVE else DRIVES
 
 
 def cell_name(name, drive=1):
@@ -65,9 +71,13 @@ def search(name, drive=1, template=None, hint=None):
     """Cell and the placement that routed."""
     if name not in CELLS:
         raise KeyError(name)
-    if drive not in DRIVES:
+    if drive not in drives(name):
         raise ValueError(drive)
     template = template or row_template.build()
+    if name in SINGLE_DRIVE:
+        cell, index = dpl.draw(name, NETWORKS[name].gate, template, ports(name),
+                               hint[0] if hint else None)
+        return cell, (index, None)
     return stack.draw(cell_name(name, drive), NETWORKS[name].gate, template, ports(name),
                       drive, hint)
 

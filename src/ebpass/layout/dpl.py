@@ -1,0 +1,442 @@
+# ------------------------------------------------------------------------------
+# dpl.py  Recipe for double pass-transistor cells
+# ------------------------------------------------------------------------------
+
+from dataclasses import dataclass
+from itertools import permutations, product
+
+from ebpass.layout.board import NM, Board, box, nm, span
+from ebpass.layout.draw import Painter
+from ebpass.layout.geometry import CellLayout, Pin
+from ebpass.layout.stack import Frame, RecipeError, Router, frame_shapes, small_pieces
+from ebpass.passnet.dpl import Mux, complement
+
+ROUTE_BUDGET   = 5000
+LAYOUT_BUDGET  = 40
+
+
+@dataclass(frozen=True)
+class Post:
+    """A Metal1 column of one net that the router may stretch within limit and land on."""
+
+    net:   str
+    x:     int
+    span:  tuple
+    limit: tuple
+    kind:  str = "post"
+
+
+@dataclass(frozen=True)
+class Tile:
+    """A transmission-gate multiplexer: left, middle and right are diffusion columns, each
+    one net in both rows. poly gates the nMOS beside left and the pMOS beside right and
+    crosses in GatPoly; metal, its complement, crosses on Metal1 under the nMOS row."""
+
+    left:   str
+    middle: str
+    right:  str
+    poly:   str
+    metal:  str
+
+
+def tiles(tree, output, prefix, inner=None):
+    """Tiles of a multiplexer tree, with the inner nets named as passnet names them."""
+    inner = inner if inner is not None else []
+    found = []
+    branches = []
+    for branch in (tree.one, tree.zero):
+        if isinstance(branch, Mux):
+            inner.append(f"{prefix}{len(inner) + 1}")
+            net = inner[-1]
+            found += tiles(branch, net, prefix, inner)
+        else:
+            net = branch
+        branches.append(net)
+    found.append(Tile(branches[0], output, branches[1], tree.select, complement(tree.select)))
+    return found
+
+
+INVERTERS = "inverters"
+
+
+def mirrored(tile):
+    return Tile(tile.right, tile.middle, tile.left, tile.metal, tile.poly)
+
+
+# ------------------------------------------------------------------------------
+# Numbers of the recipe, in nanometres
+# ------------------------------------------------------------------------------
+
+class Plan:
+    def __init__(self, frame):
+        rules = frame.rules
+        self.frame = frame
+        # a gate column's contact, with its Metal1 end caps across, keeps M1.b from a Via1
+        # landing on either diffusion riser, so that every riser can take every lane
+        space = nm(rules["M1.b"])
+        self.step = -(-(frame.via + frame.via_side + space + frame.contact + frame.endcap) // 5) * 5
+        self.half = frame.pitch // 2
+        self.riser = (frame.nmos_strap[0], frame.pmos_strap[1])
+        self.metal1_limit = (frame.template_rail + space, frame.height - frame.template_rail - space)
+
+        # GatPoly of the crossing: the run clears the metal gate's end by Gat.b, and the
+        # pMOS gate contacts sit one Gat.b above the run
+        self.run_y = frame.nmos_gate[1] + frame.poly_space + frame.gate
+        low_contact = self.run_y + frame.gate + frame.poly_space + frame.poly_pad
+        self.contact_y = -(-low_contact // 10) * 10
+        high_contact = frame.pmos_bottom - nm(rules["Cnt.e"]) - frame.contact
+        if self.contact_y > high_contact:
+            raise RecipeError("no room for the pMOS gate contact of a crossing")
+        self.bottom_y = frame.bottom_track
+
+        # Metal2 lanes: the tracks, with the one in the upper gap at the gate contacts
+        levels = [frame.track * index for index in range(1, round(frame.height / frame.track))]
+        self.levels = sorted({self.contact_y if abs(y - self.contact_y) < frame.track // 2 else y
+                              for y in levels})
+
+
+def _frame(template):
+    frame = Frame(template)
+    frame.template_rail = nm(template.rail_width) // 2
+    return frame
+
+
+# ------------------------------------------------------------------------------
+# Shapes of a tile and of the output inverters
+# ------------------------------------------------------------------------------
+
+def activ(frame, first, last):
+    end = frame.diffusion_end
+    return [span("Activ", first - end, frame.nmos_bottom, last + end, frame.nmos_top),
+            span("Activ", first - end, frame.pmos_bottom, last + end, frame.pmos_top)]
+
+
+def column(frame, plan, x, net):
+    """Contacts in both rows joined by one Metal1 riser."""
+    contact = frame.contact
+    return [box("Cont", x, frame.nmos_contact, contact, contact, net, "diffusion"),
+            box("Cont", x, frame.pmos_contact, contact, contact, net, "diffusion"),
+            span("Metal1", x - frame.wire, plan.riser[0], x + frame.wire, plan.riser[1], net)]
+
+
+def poly_contact(frame, x, y, net, along="x"):
+    """GatPoly pad and contact, with Metal1 end caps along x or y."""
+    contact, endcap = frame.contact, frame.endcap
+    half = (contact + endcap, contact) if along == "x" else (contact, contact + endcap)
+    return [box("GatPoly", x, y, frame.poly_pad, frame.poly_pad, net),
+            box("Cont", x, y, contact, contact, net, "poly"),
+            box("Metal1", x, y, *half, net)]
+
+
+def tile_shapes(frame, plan, tile, x0):
+    """Shapes and posts of one tile whose left column is at x0."""
+    step, gate = plan.step, frame.gate
+    x1, middle, x2, right = x0 + step, x0 + 2 * step, x0 + 3 * step, x0 + 4 * step
+    shapes, posts = [], []
+    for x, net in ((x0, tile.left), (middle, tile.middle), (right, tile.right)):
+        shapes += column(frame, plan, x, net)
+        posts.append(Post(net, x, plan.riser, plan.metal1_limit))
+
+    # poly net: nMOS gate at x1, a run above the other nMOS gate's end, pMOS gate at x2
+    top = frame.pmos_gate[1]
+    run = plan.run_y
+    shapes += [span("GatPoly", x1 - gate, frame.nmos_gate[0], x1 + gate, run + gate, tile.poly, "gate"),
+               span("GatPoly", x1 - gate, run - gate, x2 + gate, run + gate, tile.poly),
+               span("GatPoly", x2 - gate, run - gate, x2 + gate, top, tile.poly, "gate")]
+    shapes += poly_contact(frame, x2, plan.contact_y, tile.poly)
+    contact_span = (plan.contact_y - frame.contact, plan.contact_y + frame.contact)
+    # the poly post keeps clear of the metal net's contact under the nMOS row
+    low = plan.bottom_y + frame.contact + frame.endcap + nm(frame.rules["M1.b"])
+    posts.append(Post(tile.poly, x2, contact_span, (low, plan.metal1_limit[1])))
+
+    # metal net: nMOS gate at x2 contacted under the row, Metal1 to x1, pMOS gate at x1
+    bottom = plan.bottom_y
+    shapes += [span("GatPoly", x2 - gate, bottom, x2 + gate, frame.nmos_gate[1], tile.metal, "gate"),
+               span("GatPoly", x1 - gate, plan.contact_y, x1 + gate, top, tile.metal, "gate")]
+    shapes += poly_contact(frame, x2, bottom, tile.metal)[:2]
+    shapes += poly_contact(frame, x1, plan.contact_y, tile.metal)
+    wire = frame.wire
+    shapes += [span("Metal1", x1 - wire, bottom - wire, x2 + frame.contact + frame.endcap,
+                    bottom + wire, tile.metal),
+               span("Metal1", x1 - wire, bottom - wire, x1 + wire, contact_span[1], tile.metal)]
+    posts.append(Post(tile.metal, x1, (bottom - wire, contact_span[1]), plan.metal1_limit))
+    return shapes, posts, right
+
+
+def inverter_shapes(frame, plan, inputs, outputs, x0):
+    """Two inverters sharing a supply column: outputs[0] from inputs[0] on the left."""
+    step, gate = plan.step, frame.gate
+    first, supply = x0 + step, x0 + 2 * step
+    second, right = x0 + 3 * step, x0 + 4 * step
+    contact, wire = frame.contact, frame.wire
+    shapes, posts = [], []
+    for x, net in ((x0, outputs[0]), (right, outputs[1])):
+        shapes += column(frame, plan, x, net)
+        posts.append(Post(net, x, plan.riser, plan.metal1_limit))
+    shapes += [box("Cont", supply, frame.nmos_contact, contact, contact, "VSS", "diffusion"),
+               span("Metal1", supply - wire, 0, supply + wire, frame.nmos_strap[1], "VSS"),
+               box("Cont", supply, frame.pmos_contact, contact, contact, "VDD", "diffusion"),
+               span("Metal1", supply - wire, frame.pmos_strap[0], supply + wire, frame.height, "VDD")]
+
+    # inputs on straight gates, contacted in the gap; their Metal1 may run down over the
+    # nMOS gate but stops short of the pMOS supply strap
+    space = nm(frame.rules["M1.b"])
+    limit = (plan.metal1_limit[0], frame.pmos_strap[0] - space)
+    middle = (frame.nmos_top + frame.pmos_bottom) // 2 // 10 * 10
+    for x, net in ((first, inputs[0]), (second, inputs[1])):
+        shapes.append(span("GatPoly", x - gate, frame.nmos_gate[0], x + gate, frame.pmos_gate[1],
+                           net, "gate"))
+        shapes += poly_contact(frame, x, middle, net, "y")
+        posts.append(Post(net, x, (middle - contact - frame.endcap, middle + contact + frame.endcap),
+                          limit))
+    return shapes, posts, right
+
+
+# ------------------------------------------------------------------------------
+# Routing on Metal2 lanes
+# ------------------------------------------------------------------------------
+
+class LaneRouter(Router):
+    """Each net on one Metal2 lane, reached by Via1 from its posts; pins on Metal1 pads at
+    grid points, stretched from a post."""
+
+    def __init__(self, frame, plan, board, terminals, pins, budget=ROUTE_BUDGET):
+        super().__init__(frame, board, terminals, pins, budget)
+        self.plan = plan
+
+    def column(self, post, low, high):
+        """The post's Metal1 stretched to cover low and high and the least area."""
+        frame = self.frame
+        low, high = min(low, post.span[0]), max(high, post.span[1])
+        short = frame.metal1_length - (high - low)
+        if short > 0:
+            grow = -(-short // 10) * 5
+            low, high = low - grow, high + grow
+            if low < post.limit[0]:
+                high += post.limit[0] - low
+                low = post.limit[0]
+            if high > post.limit[1]:
+                low -= high - post.limit[1]
+                high = post.limit[1]
+        if low < post.limit[0] or high > post.limit[1]:
+            return None
+        return span("Metal1", post.x - frame.wire, low, post.x + frame.wire, high, post.net)
+
+    def landings(self, post, y):
+        frame = self.frame
+        for along in ("y", "x"):
+            shapes = frame.landing(post.x, y, post.net, along)
+            metal1 = shapes[0]
+            stretched = self.column(post, metal1.y0, metal1.y1)
+            if stretched is not None:
+                yield [stretched] + shapes
+
+    def reach(self, terminal, layer, y):
+        if layer != "Metal2":
+            return None
+        return next(self.landings(terminal, y), None)
+
+    def plans(self, net):
+        terminals = self.terminals[net]
+        if len(terminals) < 2:
+            yield [], None
+            return
+        xs = [post.x for post in terminals]
+        for y in self.lanes(net):
+            # the first landing that fits on its own; the orientations seldom matter later
+            shapes = []
+            for post in terminals:
+                landing = next((found for found in self.landings(post, y)
+                                if self.board.fits(found)), None)
+                if landing is None:
+                    break
+                shapes += landing
+            else:
+                yield shapes + self.run("Metal2", y, xs, net), ("Metal2", y)
+
+    def lanes(self, net):
+        xs = [post.x for post in self.terminals[net]]
+        middle = (min(xs) + max(xs)) // 2
+        # lanes nearest the middle of the cell height first spread the nets evenly
+        return sorted(self.plan.levels, key=lambda y: (abs(y - self.frame.height // 2), y))
+
+    def order(self):
+        nets = [net for net, posts in self.terminals.items() if len(posts) > 1]
+        return sorted(nets, key=lambda net: (-(max(p.x for p in self.terminals[net])
+                                               - min(p.x for p in self.terminals[net])), net))
+
+    def pin_plans(self, net):
+        """A pad on a grid point of a Metal1 track, joined to one post by a short run."""
+        frame = self.frame
+        half_x, half_y = frame.via + frame.via_end, frame.via + frame.via_side
+        tracks = [frame.track * index for index in range(1, round(frame.height / frame.track))]
+        for y in sorted(tracks, key=lambda y: -y):
+            for post in self.terminals[net]:
+                stretched = self.column(post, y - frame.wire, y + frame.wire)
+                if stretched is None:
+                    continue
+                for x in self.pin_points([post.x], y):
+                    if abs(x - post.x) > frame.site:
+                        continue
+                    for wide, tall in ((half_x, half_y), (half_y, half_x)):
+                        left = min(x - wide, post.x - frame.wire)
+                        right = max(x + wide, post.x + frame.wire)
+                        yield [stretched, span("Metal1", left, y - tall, right, y + tall, net),
+                               frame.keepout(x, y, net)]
+
+
+# ------------------------------------------------------------------------------
+# Cell
+# ------------------------------------------------------------------------------
+
+def arrangements(gate):
+    """Tile rows to try: leaf pairs that share a pass input, the two output multiplexers and
+    the inverters, in every order of those blocks and every mirror."""
+    f_tiles = tiles(gate.tree, "F", "f")
+    fbar_tiles = tiles(gate.tree.complemented(), "F_N", "fb")
+    leaves = f_tiles[:-1] + fbar_tiles[:-1]
+    pairs = []
+    for first, second in permutations(leaves, 2):
+        for a, b in product((first, mirrored(first)), (second, mirrored(second))):
+            if a.right == b.left:
+                pairs.append([a, b])
+    splits = []
+    for one in pairs:
+        for other in pairs:
+            if len({tile.middle for tile in one + other}) == 4 and [other, one] not in splits:
+                splits.append([one, other])
+    tops = [f_tiles[-1], fbar_tiles[-1]]
+    for one, other in splits:
+        for mirrors in product((False, True), repeat=2):
+            blocks = [one, other] + [[mirrored(t) if m else t] for t, m in zip(tops, mirrors)]
+            for order in permutations(blocks + [INVERTERS]):
+                for aligned in product((1, 3), repeat=2):
+                    moves, index = [], 0
+                    for block in order:
+                        if block != INVERTERS and len(block) == 1:
+                            moves.append(aligned[index])
+                            index += 1
+                        else:
+                            moves.append(0)
+                    yield list(order), tuple(moves)
+
+
+def density(terminals):
+    """Most nets that cross one gap between columns."""
+    spans = [(min(p.x for p in posts), max(p.x for p in posts)) for posts in terminals.values()
+             if len(posts) > 1]
+    xs = sorted({x for span in spans for x in span})
+    return max((sum(1 for low, high in spans if low <= x < high) for x in xs), default=0)
+
+
+def place(frame, plan, row, inverters, aligned=()):
+    """Shapes, posts and width of one row of tile blocks and the inverters.
+
+    inverters maps each inverter input to its output; the input whose network lies to the
+    left takes the left gate.
+
+    aligned gives, for some blocks, the gate post (1 for the metal net, 3 for the poly
+    net, in steps from the block's left column) that is moved onto a Metal2 track, because
+    a gate post holds a pin pad only there.
+    """
+    shapes, posts = [], []
+    x = frame.pmos_margin
+    for index, block in enumerate(row):
+        if index < len(aligned) and aligned[index]:
+            post = x + aligned[index] * plan.step
+            x += (frame.pin_x0 - post) % frame.site
+        first = x
+        if block == INVERTERS:
+            placed = {post.net for post in posts}
+            inputs = sorted(inverters, key=lambda net: net not in placed)
+            found, found_posts, x = inverter_shapes(frame, plan, inputs,
+                                                    [inverters[net] for net in inputs], x)
+            shapes += found
+            posts += found_posts
+        else:
+            for tile in block:
+                found, found_posts, x = tile_shapes(frame, plan, tile, x)
+                shapes += found
+                posts += found_posts
+        shapes += activ(frame, first, x)
+        x += frame.strip_gap
+    used = x - frame.strip_gap + frame.pmos_margin
+    width = -(-used // frame.site) * frame.site
+
+    # shared columns appear once
+    unique, seen = [], set()
+    for shape in shapes:
+        key = (shape.layer, shape.box, shape.net, shape.role)
+        if key not in seen:
+            seen.add(key)
+            unique.append(shape)
+    merged = {}
+    for post in posts:
+        merged.setdefault((post.net, post.x), post)
+    terminals = {}
+    for post in merged.values():
+        terminals.setdefault(post.net, []).append(post)
+    return unique, terminals, width
+
+
+def draw(name, gate, template, ports, hint=None):
+    """The cell and the index of the row that routed, or RecipeError.
+
+    Rows are tried narrowest and least crowded first, the hinted one before them.
+    """
+    frame = _frame(template)
+    plan = Plan(frame)
+    pins = [port for port in ports if port not in ("VDD", "VSS")]
+    inverters = {"F_N": "Z", "F": "Z_N"}
+    rows = []
+    for row, aligned in arrangements(gate):
+        fixed, terminals, width = place(frame, plan, row, inverters, aligned)
+        rows.append((density(terminals), width, len(rows), fixed, terminals))
+    rows.sort(key=lambda item: item[:3])
+    order = list(range(len(rows)))
+    if hint is not None and 0 <= hint < len(rows):
+        order.remove(hint)
+        order.insert(0, hint)
+    for count, index in enumerate(order):
+        if count >= LAYOUT_BUDGET:
+            break
+        _, width, _, fixed, terminals = rows[index]
+        board = Board(template.rules, width, frame.height)
+        cell = CellLayout(name, width / NM, frame.height / NM)
+        Painter(cell, template).frame()
+        board.place(frame_shapes(cell))
+        if not board.fits(fixed):
+            raise RecipeError(f"the tiles of {name} break a spacing rule")
+        start = len(board.shapes)
+        board.place(fixed)
+        missing = [pin for pin in pins if pin not in terminals]
+        if missing:
+            raise RecipeError(f"no device on {', '.join(missing)}")
+        router = LaneRouter(frame, plan, board, terminals, pins)
+        if not router.route() or small_pieces(frame, board.shapes):
+            continue
+        return _cell(name, template, frame, width, ports, board.shapes[start:]), index
+    raise RecipeError(f"no arrangement of {name} routes within {LAYOUT_BUDGET} rows")
+
+
+def _cell(name, template, frame, width, ports, shapes):
+    cell = CellLayout(name, width / NM, frame.height / NM)
+    for port in ports:
+        if port == "VDD":
+            cell.pins[port] = Pin(port, "INOUT", "POWER")
+        elif port == "VSS":
+            cell.pins[port] = Pin(port, "INOUT", "GROUND")
+        elif port in ("Z", "Z_N"):
+            cell.pins[port] = Pin(port, "OUTPUT")
+        else:
+            cell.pins[port] = Pin(port, "INPUT")
+    Painter(cell, template).frame()
+    pins = [port for port in ports if port not in ("VDD", "VSS")]
+    for shape in shapes:
+        if shape.role == "keepout":
+            if shape.net in pins and all(label[1] != shape.net for label in cell.labels):
+                cell.label(shape.net, (shape.x0 + shape.x1) / 2 / NM, (shape.y0 + shape.y1) / 2 / NM)
+            continue
+        net = shape.net if shape.layer in ("Metal1", "Metal2") else None
+        cell.add(shape.layer, shape.x0 / NM, shape.y0 / NM, shape.x1 / NM, shape.y1 / NM, net)
+    return cell
