@@ -130,7 +130,10 @@ def test_cell_tables():
     assert CELLS["dcvspg_mux2"].variables == ("S", "A", "B")
 
 
-STACKS = {"dcvspg_xor2": 1, "dcvspg_mux2": 1, "dcvspg_fa_sum": 2, "dcvspg_fa_carry": 2}
+DCVSPG = sorted(name for name, cell in CELLS.items() if isinstance(cell.gate, DcvspgGate))
+
+STACKS = {"dcvspg_xor2": 1, "dcvspg_mux2": 1, "dcvspg_fa_sum": 2, "dcvspg_fa_carry": 2,
+          "dpl_lu": 2}
 
 
 @pytest.mark.parametrize("name", sorted(CELLS))
@@ -157,17 +160,45 @@ def test_cell_fbar_is_complement(name, function, fbar):
     assert not evaluate(cell.gate.fbar, cell.table).passed
 
 
-NETWORK_SIZE = {"dcvspg_xor2": 2, "dcvspg_mux2": 2, "dcvspg_fa_sum": 6, "dcvspg_fa_carry": 6}
+NETWORK_SIZE = {"dcvspg_xor2": 2, "dcvspg_mux2": 2, "dcvspg_fa_sum": 6, "dcvspg_fa_carry": 6,
+                "dpl_lu": 12}
+
+# nMOS and pMOS of the whole cell
+DEVICES = {
+    "dcvspg_xor2":     (4, 2),
+    "dcvspg_mux2":     (4, 2),
+    "dcvspg_fa_sum":   (12, 2),
+    "dcvspg_fa_carry": (12, 2),
+    "dpl_lu":          (14, 14),
+}
 
 
 @pytest.mark.parametrize("name", sorted(CELLS))
 def test_cell_counts(name):
     gate = CELLS[name].gate
     size = NETWORK_SIZE[name]
-    assert gate.transistors == {"f": size, "fbar": size, "total": 2 * size + 2}
+    assert gate.transistors == {"f": size, "fbar": size, "total": sum(DEVICES[name])}
     models = [model for model, _ in gate.devices]
-    assert (models.count(NMOS), models.count(PMOS)) == (2 * size, 2)
-    assert gate.pmos == (("Z_N", "VDD", "Z"), ("Z", "VDD", "Z_N"))
+    assert (models.count(NMOS), models.count(PMOS)) == DEVICES[name]
+
+
+@pytest.mark.parametrize("name", DCVSPG)
+def test_cross_coupled_pair(name):
+    pair = [(switch.gate, switch.a, switch.b) for switch in CELLS[name].gate.pmos]
+    assert pair == [("Z_N", "VDD", "Z"), ("Z", "VDD", "Z_N")]
+
+
+def pmos_kind_fault(name):
+    gate = type(CELLS[name].gate).__name__
+    device = "cross-coupled pMOS" if name in DCVSPG else "inverter pMOS"
+    reason = f"{gate} builds its {device} as a Switch of the default kind n"
+    return pytest.param(name, marks=pytest.mark.xfail(strict=True, reason=reason))
+
+
+@pytest.mark.parametrize("name", [pmos_kind_fault(name) for name in sorted(CELLS)])
+def test_device_kind_matches_model(name):
+    kinds = {NMOS: "n", PMOS: "p"}
+    assert all(switch.kind == kinds[model] for model, switch in CELLS[name].gate.devices)
 
 
 @pytest.mark.parametrize("name", sorted(CELLS))
