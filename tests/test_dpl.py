@@ -167,12 +167,8 @@ MISSING_GATE = Switch("Q", "VDD", "Z", "p")
 @pytest.mark.parametrize("check, switch, message", [
     (evaluate, UNKNOWN_KIND, "unknown kind"),
     (evaluate, MISSING_GATE, "gate net Q"),
-    pytest.param(swing_failures, UNKNOWN_KIND, "unknown kind", marks=pytest.mark.xfail(
-        strict=True, raises=pytest.fail.Exception,
-        reason="swing_failures skips a switch of unknown kind instead of refusing it")),
-    pytest.param(swing_failures, MISSING_GATE, "gate net Q", marks=pytest.mark.xfail(
-        strict=True, raises=KeyError,
-        reason="swing_failures reads the gate level unchecked and raises KeyError")),
+    (swing_failures, UNKNOWN_KIND, "unknown kind"),
+    (swing_failures, MISSING_GATE, "gate net Q"),
 ])
 def test_bad_switch(check, switch, message):
     with pytest.raises(ValueError, match=message):
@@ -186,7 +182,6 @@ def test_bad_switch_in_dpl_gate():
         gate.evaluate()
 
 
-@pytest.mark.xfail(strict=True, reason="complement() appends _N to a rail, so VDD becomes VDD_N")
 def test_rail_leaf_complemented():
     assert Mux("A", "VDD", "VSS").complemented() == Mux("A", "VSS", "VDD")
 

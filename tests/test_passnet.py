@@ -188,14 +188,7 @@ def test_cross_coupled_pair(name):
     assert pair == [("Z_N", "VDD", "Z"), ("Z", "VDD", "Z_N")]
 
 
-def pmos_kind_fault(name):
-    gate = type(CELLS[name].gate).__name__
-    device = "cross-coupled pMOS" if name in DCVSPG else "inverter pMOS"
-    reason = f"{gate} builds its {device} as a Switch of the default kind n"
-    return pytest.param(name, marks=pytest.mark.xfail(strict=True, reason=reason))
-
-
-@pytest.mark.parametrize("name", [pmos_kind_fault(name) for name in sorted(CELLS)])
+@pytest.mark.parametrize("name", sorted(CELLS))
 def test_device_kind_matches_model(name):
     kinds = {NMOS: "n", PMOS: "p"}
     assert all(switch.kind == kinds[model] for model, switch in CELLS[name].gate.devices)

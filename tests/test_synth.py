@@ -367,7 +367,7 @@ def test_failing_proof_exits_1(capsys, monkeypatch):
 # Cells and bench
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("name", sorted(CELLS))
+@pytest.mark.parametrize("name", sorted(name for name in CELLS if CELLS[name].style in synth.STYLES))
 def test_cell_network_comes_from_synth(name):
     cell = CELLS[name]
     form = synthesise(cell.table, (cell.style,))[0]

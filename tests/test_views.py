@@ -182,6 +182,10 @@ CASES = {
     "dcvspg_fa_sum": (("A", "B", "CI"), {1, 2, 4, 7}, lambda v: v["A"] ^ v["B"] ^ v["CI"]),
     "dcvspg_fa_carry": (("A", "B", "CI"), {3, 5, 6, 7},
                         lambda v: int(v["A"] + v["B"] + v["CI"] >= 2)),
+    # Khedhiri Table 1: xor, or, nand and 0 for S0 S1 = 00, 01, 10 and 11
+    "dpl_lu": (("A", "B", "S0", "S1"), {2, 4, 5, 6, 8, 9, 10, 13},
+               lambda v: (v["A"] ^ v["B"], v["A"] | v["B"], 1 - (v["A"] & v["B"]), 0)
+               [2 * v["S0"] + v["S1"]]),
 }
 
 

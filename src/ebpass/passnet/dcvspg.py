@@ -5,7 +5,7 @@
 from dataclasses import dataclass, field
 
 from ebpass.passnet.evaluate import STACK_LIMIT, evaluate, stack_rule_failures
-from ebpass.passnet.network import VDD, Switch
+from ebpass.passnet.network import PMOS_SWITCH, VDD, Switch
 
 NMOS     = "sg13_lv_nmos"
 PMOS     = "sg13_lv_pmos"
@@ -34,7 +34,8 @@ class DcvspgGate:
     def __post_init__(self):
         self.f = self.function.network(OUTPUT, PREFIX)
         self.fbar = self.fbar_function.network(OUTPUT_N, PREFIX_N)
-        self.pmos = (Switch(OUTPUT_N, VDD, OUTPUT), Switch(OUTPUT, VDD, OUTPUT_N))
+        self.pmos = (Switch(OUTPUT_N, VDD, OUTPUT, PMOS_SWITCH),
+                     Switch(OUTPUT, VDD, OUTPUT_N, PMOS_SWITCH))
 
     @property
     def devices(self):

@@ -19,6 +19,8 @@ PREFIX_N = "fb"
 
 
 def complement(net):
+    if net in (VDD, VSS):
+        return VSS if net == VDD else VDD
     return net.removesuffix(COMPLEMENT) if net.endswith(COMPLEMENT) else net + COMPLEMENT
 
 
@@ -86,7 +88,8 @@ class DplGate:
         found = [(NMOS if switch.kind == NMOS_SWITCH else PMOS, switch)
                  for switch in self.f.switches + self.fbar.switches]
         for node, output in self.inverters:
-            found += [(NMOS, Switch(node, VSS, output)), (PMOS, Switch(node, VDD, output))]
+            found += [(NMOS, Switch(node, VSS, output)),
+                      (PMOS, Switch(node, VDD, output, PMOS_SWITCH))]
         return found
 
     @property

@@ -230,6 +230,10 @@ def swing_failures(network, table, complement=False):
         kind = strong_kind(expected)
         neighbours = {}
         for switch in network.switches:
+            if switch.kind not in (NMOS_SWITCH, PMOS_SWITCH):
+                raise ValueError(f"switch on {switch.gate} is of unknown kind {switch.kind!r}")
+            if switch.gate not in values:
+                raise ValueError(f"gate net {switch.gate} is neither a rail nor an input of the table")
             if switch.kind == kind and switch.conducts(values):
                 neighbours.setdefault(switch.a, []).append(switch.b)
                 neighbours.setdefault(switch.b, []).append(switch.a)
