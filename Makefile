@@ -13,7 +13,7 @@ OUT      = build/cells
 GDS      = $(CELLS:%=$(OUT)/%.gds)
 SOURCES  = $(shell find src -name '*.py' -o -name '*.toml')
 
-.PHONY: all install cells views hints check synth-speed drc lvs signoff test pending clean
+.PHONY: all install cells views hints check synth-speed swing-deck drc lvs signoff test pending clean
 
 all: install cells signoff
 
@@ -52,6 +52,10 @@ check:
 # not a test: prints run times, which depend on the machine
 synth-speed:
 	PYTHONPATH=src $(PYTHON) benches/synth_speed.py
+
+# swing bench deck, one instance per cell and input vector of [library] cells
+swing-deck:
+	PYTHONPATH=src $(PYTHON) -m ebpass.char.swing deck --config $(CONFIG) --out benches/swing.sp
 
 # ------------------------------------------------------------------------------
 # Sign-off

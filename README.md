@@ -33,10 +33,11 @@ At this stage `ebpass cell` builds `dcvspg_xor2`, `dcvspg_mux2`, `dcvspg_fa_sum`
 first and searches only when that placement no longer routes, which takes up to a few minutes
 for a full-adder cell; `make hints` renews the file. `ebpass macro` is not built yet. The make
 targets of this stage are `cells`, `drc`, `lvs`, `views` (copies the built LEF and Verilog into
-`lef/` and `verilog/`), `hints`, `synth-speed` (run times of synth on fixed-seed random tables)
-and `test`, and `char` and `block` come with characterisation and the macro. An unknown cell or
-drive, a bad truth table, a garbled hints file, or an output folder that cannot be written,
-gives one line on stderr and exit status 2, and nothing is left half-written.
+`lef/` and `verilog/`), `hints`, `synth-speed` (run times of synth on fixed-seed random tables),
+`swing-deck` (the deck of the DC full-swing bench, from `[library] cells`) and `test`, and
+`char` and `block` come with characterisation and the macro. An unknown cell or drive, a bad
+truth table, a garbled hints file, or an output folder that cannot be written, gives one line
+on stderr and exit status 2, and nothing is left half-written.
 
 `ebpass synth` takes up to 8 variables, the first being the most significant bit of the minterm
 number. The minimal search stops after `--node-limit` nodes (100000 by default) and then prints
@@ -44,7 +45,8 @@ its cover as "best found, not proved minimal". A form that fails the switch-leve
 exit status 1. The method and the recomputed examples of the Radhakrishnan paper are in
 *ebpass synth and the Radhakrishnan examples*. The row template and the cell recipe are
 described in *ebpass row template*, and the full-adder pair, the pin roles and drive 2 in
-*ebpass full-adder pair and drive 2*.
+*ebpass full-adder pair and drive 2*. The DC full-swing bench and its hand comparison are
+described in *ebpass full-swing bench*.
 
 ## 3. Set-up
 
