@@ -98,3 +98,8 @@ Body effect raises the threshold by 63 mV, and the restoring pair lifts the high
 the run records of both runs, kept in `benches/records`, and fails if the nMOS-alone level is
 not at least 25 points below the bench's high figure, if that figure is not below twice the
 nMOS-alone level, or if the bench's low figure is not near 0.
+
+Note that the hand figure holds for a node that draws 0.5 uA. A node that draws only leakage
+rises further in DC. With the pMOS pair of `dcvspg_xor2` deleted from the netlist of the slow
+sign-off run and the same deck run again with ngspice, the figure script read 0.914 V (84.6 %
+of vdd) on Z_N at A = B = 0, which the limit of 99 % still refuses.
