@@ -7,7 +7,7 @@ EBPASS   = PYTHONPATH=src $(PYTHON) -m ebpass.cli
 SIGNOFF ?= signoff
 CONFIG   = signoff/ebpass.toml
 BASE     = dcvspg_xor2 dcvspg_mux2 dcvspg_fa_sum dcvspg_fa_carry
-CELLS    = $(BASE) $(BASE:%=%_x2)
+CELLS    = $(BASE) $(BASE:%=%_x2) dpl_lu
 OUT      = build/cells
 
 GDS      = $(CELLS:%=$(OUT)/%.gds)

@@ -10,7 +10,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from ebpass.layout import library, stack
+from ebpass.layout import dpl, library, stack
 from ebpass.layout.geometry import LAYERS
 from ebpass.passnet import CELLS as NETWORKS
 from ebpass.passnet import (NMOS, PMOS, DcvspgGate, TruthTable, dcvspg, parse_function,
@@ -302,9 +302,12 @@ def test_extracted_devices_match_network(drawn, name, drive):
 @pytest.mark.parametrize("name", IDS)
 def test_metal2_on_reserved_tracks(drawn, name):
     layout, _ = drawn[name]
-    frame = stack.Frame(row_template.build())
+    template = row_template.build()
+    frame = stack.Frame(template)
     levels = set(frame.metal2_levels) | {frame.bottom_track} | set(frame.gap_tracks) \
         | set(frame.upper_tracks)
+    if name in library.SINGLE_DRIVE:
+        levels = set(dpl.Plan(dpl._frame(template)).levels)
     for shape in layout.on("Metal2"):
         assert shape.width > shape.height, shape
         assert nm(shape.y0 + shape.y1) // 2 in levels, shape

@@ -128,14 +128,27 @@ def poly_contact(frame, x, y, net, along="x"):
             box("Metal1", x, y, *half, net)]
 
 
+def tile_posts(frame, plan, tile, x0):
+    """Posts of one tile whose left column is at x0, and its right column."""
+    step, contact = plan.step, frame.contact
+    posts = [Post(net, x0 + index * 2 * step, plan.riser, plan.metal1_limit)
+             for index, net in enumerate((tile.left, tile.middle, tile.right))]
+    # the poly post keeps clear of the metal net's contact under the nMOS row
+    low = plan.bottom_y + contact + frame.endcap + nm(frame.rules["M1.b"])
+    posts.append(Post(tile.poly, x0 + 3 * step, (plan.contact_y - contact, plan.contact_y + contact),
+                      (low, plan.metal1_limit[1])))
+    posts.append(Post(tile.metal, x0 + step, (plan.bottom_y - frame.wire, plan.contact_y + contact),
+                      plan.metal1_limit))
+    return posts, x0 + 4 * step
+
+
 def tile_shapes(frame, plan, tile, x0):
-    """Shapes and posts of one tile whose left column is at x0."""
+    """Shapes of one tile whose left column is at x0."""
     step, gate = plan.step, frame.gate
     x1, middle, x2, right = x0 + step, x0 + 2 * step, x0 + 3 * step, x0 + 4 * step
-    shapes, posts = [], []
+    shapes = []
     for x, net in ((x0, tile.left), (middle, tile.middle), (right, tile.right)):
         shapes += column(frame, plan, x, net)
-        posts.append(Post(net, x, plan.riser, plan.metal1_limit))
 
     # poly net: nMOS gate at x1, a run above the other nMOS gate's end, pMOS gate at x2
     top = frame.pmos_gate[1]
@@ -144,10 +157,6 @@ def tile_shapes(frame, plan, tile, x0):
                span("GatPoly", x1 - gate, run - gate, x2 + gate, run + gate, tile.poly),
                span("GatPoly", x2 - gate, run - gate, x2 + gate, top, tile.poly, "gate")]
     shapes += poly_contact(frame, x2, plan.contact_y, tile.poly)
-    contact_span = (plan.contact_y - frame.contact, plan.contact_y + frame.contact)
-    # the poly post keeps clear of the metal net's contact under the nMOS row
-    low = plan.bottom_y + frame.contact + frame.endcap + nm(frame.rules["M1.b"])
-    posts.append(Post(tile.poly, x2, contact_span, (low, plan.metal1_limit[1])))
 
     # metal net: nMOS gate at x2 contacted under the row, Metal1 to x1, pMOS gate at x1
     bottom = plan.bottom_y
@@ -158,38 +167,53 @@ def tile_shapes(frame, plan, tile, x0):
     wire = frame.wire
     shapes += [span("Metal1", x1 - wire, bottom - wire, x2 + frame.contact + frame.endcap,
                     bottom + wire, tile.metal),
-               span("Metal1", x1 - wire, bottom - wire, x1 + wire, contact_span[1], tile.metal)]
-    posts.append(Post(tile.metal, x1, (bottom - wire, contact_span[1]), plan.metal1_limit))
-    return shapes, posts, right
+               span("Metal1", x1 - wire, bottom - wire, x1 + wire, plan.contact_y + frame.contact,
+                    tile.metal)]
+    return shapes
+
+
+def inverter_gate(frame, plan):
+    """Height of the input contacts and the reach of their Metal1: down over the nMOS gate,
+    short of the pMOS supply strap."""
+    space = nm(frame.rules["M1.b"])
+    limit = (plan.metal1_limit[0], frame.pmos_strap[0] - space)
+    return (frame.nmos_top + frame.pmos_bottom) // 2 // 10 * 10, limit
+
+
+def inverter_posts(frame, plan, inputs, outputs, x0):
+    """Posts of two inverters sharing a supply column, outputs[0] from inputs[0] on the
+    left, and their right column."""
+    step = plan.step
+    middle, limit = inverter_gate(frame, plan)
+    half = frame.contact + frame.endcap
+    posts = [Post(outputs[0], x0, plan.riser, plan.metal1_limit),
+             Post(outputs[1], x0 + 4 * step, plan.riser, plan.metal1_limit),
+             Post(inputs[0], x0 + step, (middle - half, middle + half), limit),
+             Post(inputs[1], x0 + 3 * step, (middle - half, middle + half), limit)]
+    return posts, x0 + 4 * step
 
 
 def inverter_shapes(frame, plan, inputs, outputs, x0):
-    """Two inverters sharing a supply column: outputs[0] from inputs[0] on the left."""
+    """Shapes of two inverters sharing a supply column."""
     step, gate = plan.step, frame.gate
     first, supply = x0 + step, x0 + 2 * step
     second, right = x0 + 3 * step, x0 + 4 * step
     contact, wire = frame.contact, frame.wire
-    shapes, posts = [], []
+    shapes = []
     for x, net in ((x0, outputs[0]), (right, outputs[1])):
         shapes += column(frame, plan, x, net)
-        posts.append(Post(net, x, plan.riser, plan.metal1_limit))
     shapes += [box("Cont", supply, frame.nmos_contact, contact, contact, "VSS", "diffusion"),
                span("Metal1", supply - wire, 0, supply + wire, frame.nmos_strap[1], "VSS"),
                box("Cont", supply, frame.pmos_contact, contact, contact, "VDD", "diffusion"),
                span("Metal1", supply - wire, frame.pmos_strap[0], supply + wire, frame.height, "VDD")]
 
-    # inputs on straight gates, contacted in the gap; their Metal1 may run down over the
-    # nMOS gate but stops short of the pMOS supply strap
-    space = nm(frame.rules["M1.b"])
-    limit = (plan.metal1_limit[0], frame.pmos_strap[0] - space)
-    middle = (frame.nmos_top + frame.pmos_bottom) // 2 // 10 * 10
+    # inputs on straight gates, contacted in the gap
+    middle, _ = inverter_gate(frame, plan)
     for x, net in ((first, inputs[0]), (second, inputs[1])):
         shapes.append(span("GatPoly", x - gate, frame.nmos_gate[0], x + gate, frame.pmos_gate[1],
                            net, "gate"))
         shapes += poly_contact(frame, x, middle, net, "y")
-        posts.append(Post(net, x, (middle - contact - frame.endcap, middle + contact + frame.endcap),
-                          limit))
-    return shapes, posts, right
+    return shapes
 
 
 # ------------------------------------------------------------------------------
@@ -329,7 +353,7 @@ def density(terminals):
     return max((sum(1 for low, high in spans if low <= x < high) for x in xs), default=0)
 
 
-def place(frame, plan, row, inverters, aligned=()):
+def place(frame, plan, row, inverters, aligned=(), with_shapes=True):
     """Shapes, posts and width of one row of tile blocks and the inverters.
 
     inverters maps each inverter input to its output; the input whose network lies to the
@@ -349,16 +373,19 @@ def place(frame, plan, row, inverters, aligned=()):
         if block == INVERTERS:
             placed = {post.net for post in posts}
             inputs = sorted(inverters, key=lambda net: net not in placed)
-            found, found_posts, x = inverter_shapes(frame, plan, inputs,
-                                                    [inverters[net] for net in inputs], x)
-            shapes += found
-            posts += found_posts
+            outputs = [inverters[net] for net in inputs]
+            if with_shapes:
+                shapes += inverter_shapes(frame, plan, inputs, outputs, x)
+            found, x = inverter_posts(frame, plan, inputs, outputs, x)
+            posts += found
         else:
             for tile in block:
-                found, found_posts, x = tile_shapes(frame, plan, tile, x)
-                shapes += found
-                posts += found_posts
-        shapes += activ(frame, first, x)
+                if with_shapes:
+                    shapes += tile_shapes(frame, plan, tile, x)
+                found, x = tile_posts(frame, plan, tile, x)
+                posts += found
+        if with_shapes:
+            shapes += activ(frame, first, x)
         x += frame.strip_gap
     used = x - frame.strip_gap + frame.pmos_margin
     width = -(-used // frame.site) * frame.site
@@ -390,8 +417,8 @@ def draw(name, gate, template, ports, hint=None):
     inverters = {"F_N": "Z", "F": "Z_N"}
     rows = []
     for row, aligned in arrangements(gate):
-        fixed, terminals, width = place(frame, plan, row, inverters, aligned)
-        rows.append((density(terminals), width, len(rows), fixed, terminals))
+        _, terminals, width = place(frame, plan, row, inverters, aligned, with_shapes=False)
+        rows.append((density(terminals), width, len(rows), row, aligned))
     rows.sort(key=lambda item: item[:3])
     order = list(range(len(rows)))
     if hint is not None and 0 <= hint < len(rows):
@@ -400,7 +427,8 @@ def draw(name, gate, template, ports, hint=None):
     for count, index in enumerate(order):
         if count >= LAYOUT_BUDGET:
             break
-        _, width, _, fixed, terminals = rows[index]
+        row, aligned = rows[index][3:]
+        fixed, terminals, width = place(frame, plan, row, inverters, aligned)
         board = Board(template.rules, width, frame.height)
         cell = CellLayout(name, width / NM, frame.height / NM)
         Painter(cell, template).frame()
