@@ -1,0 +1,103 @@
+# ebpass logic-unit slice dpl_lu
+
+## 1. Design
+
+`dpl_lu` is the logic half of an lu8 bit. It follows *A differential double pass transistor
+logic unit* (Khedhiri, Karmani and Hamdi), section 2. Two pass networks, one for the function
+(node F) and one for its complement (node F_N), are built of nMOS and pMOS pass devices in
+parallel, so that a high and a low level both pass without a threshold drop. Two inverters
+restore and drive the outputs: Z from F_N and Z_N from F, so Z carries the function. Every input
+comes in true and complement form.
+
+The function is selected by S0 and S1 as in Table 1 of the paper, given below.
+
+| S0 | S1 | Z | Z_N |
+|----|----|---|-----|
+| 0 | 0 | A xor B | A xnor B |
+| 0 | 1 | A or B | A nor B |
+| 1 | 0 | A nand B | A and B |
+| 1 | 1 | 0 (VSS) | 1 (VDD) |
+
+The caption of the paper's Fig. 7 gives the opposite levels for S0 S1 = 11 (out at VDD, outb at
+VSS). The cell follows Table 1, because the table is the statement of the function and the
+caption is the only place that differs from it. An input pair whose rails are equal makes the
+Verilog model drive x on both outputs.
+
+## 2. Circuit
+
+Each network is a tree of three 2:1 multiplexers. Every switch is a transmission gate, an nMOS
+on the select beside a pMOS on its complement. The f-bar tree is the f tree with every leaf
+complemented. The trees are given below, with `s ? one : zero` for a multiplexer.
+
+| Node | Tree | Inner nets |
+|------|------|------------|
+| F | B ? (S1 ? S0_N : A_N) : (S0 ? S1_N : A) | f1 (S1 multiplexer), f2 (S0 multiplexer) |
+| F_N | B ? (S1 ? S0 : A) : (S0 ? S1 : A_N) | fb1, fb2 |
+
+A and B are a first-level pass input and the select of the output multiplexers. S0 and S1
+select the leaf multiplexers and are also passed by them, so their pins have the pass role. The
+roles, recorded with the other cells' in `src/ebpass/passnet/cells.py`, are listed below.
+
+| Pin | Direction | Role | Drives |
+|-----|-----------|------|--------|
+| A, A_N | input | pass | leaf sources |
+| B, B_N | input | control | gates of the output multiplexers |
+| S0, S0_N | input | pass | gates of the S0 multiplexers, sources of the S1 multiplexers |
+| S1, S1_N | input | pass | gates of the S1 multiplexers, sources of the S0 multiplexers |
+| Z, Z_N | output | | inverter outputs |
+
+The device counts are given below beside the paper's. The paper's figures are not in the copy of
+the paper kept with the project, so its 16 devices are compared by count only.
+
+| Item | dpl_lu | Paper |
+|------|--------|-------|
+| Pass devices | 24 (12 nMOS, 12 pMOS) | 12 |
+| Inverter devices | 4 | 4 |
+| Total | 28 | 16 |
+| Worst series path, pass source to inverter input | 2 transmission gates | not stated |
+
+Twelve pass devices can form the six multiplexers only if each one passes one branch through an
+nMOS and the other through a pMOS, which leaves a threshold drop on one level of every branch.
+The transmission gates double the pass devices and hold both levels at the rails, which the
+full-swing rows of the specification require at the inverter inputs. The longest path from a
+pass source (A, A_N, S0, S0_N, S1 or S1_N) to F or F_N crosses two transmission gates, within
+family rule 3 (at most 4 series devices). Every pass device is 0.65/0.13 um (nMOS) or
+0.40/0.13 um (pMOS), the full width of its row, and each inverter has one nMOS and one pMOS of
+the same sizes. The hand CDL is `cells/dpl_lu/dpl_lu.cdl`.
+
+## 3. Layout
+
+Each multiplexer is one tile of three diffusion columns (one source, the output, the other
+source). A column holds the same net in both rows, so one Metal1 riser joins its nMOS and pMOS
+contacts. The select that gates the nMOS beside the left column also gates the pMOS beside the
+right one, and crosses between them in GatPoly above the nMOS gates. Its complement gates the
+other two devices and crosses on Metal1 under the nMOS row, from a gate contact below the row
+to a pMOS gate contact in the gap. The gate columns are 0.415 um from the risers, so that a Via1
+landing on a riser keeps M1.b from a gate contact. Leaf tiles that share a source (A or A_N)
+share its column. The inverters share one supply column and take F and F_N on straight gates.
+
+Every net is joined on one Metal2 lane at 0.42, 0.84, 1.26, 1.68, 2.11, 2.52 or 2.94 um by Via1
+landings on its risers and gate posts. The lane at 2.11 um sits at the gate contacts of the
+tiles, because no lane fits between 1.68 and 2.52 um at the contacts' height otherwise. Every
+pin holds a Via1 landing on the Metal2 and Metal1 track grid. The recipe
+(`src/ebpass/layout/dpl.py`) tries the orders and mirrors of the tile blocks, narrowest and
+least crowded first, and records the one that routed in the hints file.
+
+The built cell is 14.40 um wide (30 sites) and 48.38 um2, from `ebpass cell dpl_lu` at the
+commit that added it. The kit has no logic-unit cell of its own. Datasheet comparisons with the
+kit's nearest cells come with characterisation.
+
+## 4. Verification
+
+The checks of the cell are listed below.
+
+| Check | Run | Result |
+|-------|-----|--------|
+| Switch-level proof of both networks against Table 1, on all 16 vectors, with full swing (a pMOS path for every high, an nMOS path for every low) | `ebpass check`, `tests/test_dpl.py` | pass |
+| drc, lvs, pex, lef, original and logic at both corners, abutment with every cell | `signoff run signoff/ebpass.toml` | pass |
+| Full swing at slow_1p08V_125C on F and F_N | swing bench (*ebpass full-swing bench*) | lowest high 99.9996 %, highest low 0.0001 %, both at A = B = S0 = S1 = 0 |
+
+Two deliberate bugs stand against the cell. `dpl_lu_s0_s1_recipe` swaps S0 and S1 on the gates
+of the tiles and must fail `lvs:dpl_lu`. `dpl_lu_s0_s1_model` swaps them in the function of the
+Verilog model and must fail `logic:dpl_lu`. The lu8 testbench entry of the model swap comes with
+the macro.
