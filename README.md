@@ -29,7 +29,8 @@ The tool is used through the four commands below.
 
 At this stage `ebpass cell` builds `dcvspg_xor2`, `dcvspg_mux2`, `dcvspg_fa_sum` and
 `dcvspg_fa_carry` at drives 1 and 2, all from one recipe that takes the BTS networks that
-`ebpass synth` gives for their tables. Each build tries the placement recorded in the hints file
+`ebpass synth` gives for their tables, and `dpl_lu` at drive 1 from a recipe of
+transmission-gate tiles. Each build tries the placement recorded in the hints file
 first and searches only when that placement no longer routes, which takes up to a few minutes
 for a full-adder cell; `make hints` renews the file. `ebpass macro` is not built yet. The make
 targets of this stage are `cells`, `drc`, `lvs`, `views` (copies the built LEF and Verilog into
@@ -46,7 +47,8 @@ exit status 1. The method and the recomputed examples of the Radhakrishnan paper
 *ebpass synth and the Radhakrishnan examples*. The row template and the cell recipe are
 described in *ebpass row template*, and the full-adder pair, the pin roles and drive 2 in
 *ebpass full-adder pair and drive 2*. The DC full-swing bench and its hand comparison are
-described in *ebpass full-swing bench*.
+described in *ebpass full-swing bench*, and the logic-unit slice in *ebpass logic-unit slice
+dpl_lu*.
 
 ## 3. Set-up
 

@@ -83,8 +83,8 @@ pin holds a Via1 landing on the Metal2 and Metal1 track grid. The recipe
 (`src/ebpass/layout/dpl.py`) tries the orders and mirrors of the tile blocks, narrowest and
 least crowded first, and records the one that routed in the hints file.
 
-The built cell is 14.40 um wide (30 sites) and 48.38 um2, from `ebpass cell dpl_lu` at the
-commit that added it. The kit has no logic-unit cell of its own. Datasheet comparisons with the
+The built cell is 14.40 um wide (30 sites) and 48.38 um2, from `ebpass cell dpl_lu` at commit
+f4b4415. The kit has no logic-unit cell of its own. Datasheet comparisons with the
 kit's nearest cells come with characterisation.
 
 ## 4. Verification
@@ -95,7 +95,7 @@ The checks of the cell are listed below.
 |-------|-----|--------|
 | Switch-level proof of both networks against Table 1, on all 16 vectors, with full swing (a pMOS path for every high, an nMOS path for every low) | `ebpass check`, `tests/test_dpl.py` | pass |
 | drc, lvs, pex, lef, original and logic at both corners, abutment with every cell | `signoff run signoff/ebpass.toml` | pass |
-| Full swing at slow_1p08V_125C on F and F_N | swing bench (*ebpass full-swing bench*) | lowest high 99.9996 %, highest low 0.0001 %, both at A = B = S0 = S1 = 0 |
+| Full swing at slow_1p08V_125C on F and F_N | swing bench (*ebpass full-swing bench*, section 3), commit c1e3168 | lowest high 99.9996 %, highest low 0.0001 %, both at A = B = S0 = S1 = 0 |
 
 Two deliberate bugs stand against the cell. `dpl_lu_s0_s1_recipe` swaps S0 and S1 on the gates
 of the tiles and must fail `lvs:dpl_lu`. `dpl_lu_s0_s1_model` swaps them in the function of the

@@ -20,7 +20,7 @@ the table below, with the logic value each must hold.
 
 The truth tables are those of `ebpass.passnet`, with the first variable as the most significant
 bit of the vector. A cell of any other kind is refused, so that no cell is checked on the wrong
-nodes. `dpl_lu` is handled as soon as it is added to `[library] cells`.
+nodes.
 
 ## 2. Testbench
 
@@ -49,17 +49,16 @@ is missing, or when the data holds a node of no configured cell.
 ## 3. Results
 
 The figures below are from `signoff sim signoff/ebpass.toml swing --corner CORNER` on the
-extracted netlists of the eight cells built at commit 1b1f9f9. Where nodes tie, the first in
-the order of `[library] cells` is named. At the slow corner the worst high level is shared
-within 0.1 nV by nodes of both drive-2 full-adder cells.
+extracted netlists of the nine cells built at commit c1e3168. Where nodes tie, the first in the
+order of `[library] cells` is named.
 
 | Corner | worst_high_pct | Set by | worst_low_pct | Set by |
 |--------|----------------|--------|---------------|--------|
-| slow_1p08V_125C | 99.9999 | F_N of `dcvspg_fa_sum_x2`, A = B = CI = 0 | 0.0001 | F of `dcvspg_fa_carry_x2`, A = 1, B = CI = 0 |
-| typ_1p20V_25C | 100.0000 | F_N of `dcvspg_fa_sum_x2`, A = B = CI = 0 | 0.0000 | F of `dcvspg_fa_carry_x2`, A = 1, B = CI = 0 |
+| slow_1p08V_125C | 99.9996 | F_N of `dpl_lu`, A = B = S0 = S1 = 0 | 0.0001 | F of `dpl_lu`, A = B = S0 = S1 = 0 |
+| typ_1p20V_25C | 99.9999 | F_N of `dpl_lu`, A = B = S0 = S1 = 0 | 0.0000 | F_N of `dcvspg_fa_carry_x2`, A = 0, B = CI = 1 |
 
-Every node is within 1.1 uV of its rail at the slow corner, as the table below shows for each
-cell. It was printed by the figure script with `--by-cell` on the data of the slow run.
+Every node is within 4 uV of its rail at the slow corner, as the table below shows for each
+cell. It was printed by the figure script with `--by-cell` on the data of the same slow run.
 
 | Cell | Lowest high (%) | Highest low (%) |
 |------|-----------------|-----------------|
@@ -71,9 +70,11 @@ cell. It was printed by the figure script with `--by-cell` on the data of the sl
 | `dcvspg_mux2_x2` | 99.9999 | 0.0000 |
 | `dcvspg_fa_sum_x2` | 99.9999 | 0.0001 |
 | `dcvspg_fa_carry_x2` | 99.9999 | 0.0001 |
+| `dpl_lu` | 99.9996 | 0.0001 |
 
-The extracted netlists hold capacitance only, which a DC operating point ignores. The same run
-with `--schematic` gives the same figures at the slow corner.
+The extracted netlists hold capacitance only, which a DC operating point ignores. A run of the
+eight DCVSPG cells with `--schematic` at commit 1b1f9f9 gave the same figures at the slow
+corner as their extracted netlists.
 
 ## 4. Hand comparison
 
@@ -91,7 +92,7 @@ at 0. The results are compared with the bench in the table below.
 | Threshold at zero source-bulk bias (diode) | 0.407 V |
 | Threshold at the follower's bias of 0.610 V | 1.080 - 0.610 = 0.470 V |
 | Level an nMOS alone leaves, vdd less that threshold | 0.610 V, 56.5 % of vdd |
-| Lowest high level the bench reads on any node, drive-1 outputs included | 1.079999 V, 99.9999 % of vdd |
+| Lowest high level the bench reads on any node of the eight DCVSPG cells, drive-1 outputs included (run record at commit 1b1f9f9) | 1.079999 V, 99.9999 % of vdd |
 
 Body effect raises the threshold by 63 mV, and the restoring pair lifts the high level by
 0.47 V over what the network alone gives. `tests/test_swing.py` repeats the calculation from

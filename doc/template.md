@@ -24,7 +24,7 @@ The row is described by the items in the table below.
 | Gate track | y = 0.42 um, gate contacts of the nMOS row | Cnt.e, Gat.d |
 | Contacted pitch | 0.51 um | Gat.a, Cnt.f, Cnt.a |
 | Metal1 straps | start at y = 0.705 um, clear of a pin pad on the gate track | V1.a, V1.c, M1.b |
-| Cell Metal2 | horizontal runs only, on y = 0.83 and 1.24 um over the nMOS row and on the Metal1 tracks at 0.42 um and from 1.68 um up | V1.a, M2.c, M2.b |
+| Cell Metal2 | horizontal runs only, on y = 0.83 and 1.24 um over the nMOS row and on the Metal1 tracks at 0.42 um and from 1.68 um up; in `dpl_lu` on the tracks with 2.11 um for 2.10 um | V1.a, M2.c, M2.b |
 | Pin grid | Metal2 tracks at x = 0.24 um plus 0.48 um steps, crossing the inner Metal1 tracks | the site |
 | Devices | `sg13_lv_nmos` and `sg13_lv_pmos`, l = 0.13 um, straight vertical GatPoly | Gat.a |
 
@@ -78,7 +78,9 @@ inverter input reaches its gates through one straight GatPoly gate, shared by th
 first pMOS finger, and a GatPoly comb under the other pMOS fingers.
 
 Each net is then joined on one horizontal lane, and the search backs out of a lane that breaks
-a rule. The lanes are listed in the table below.
+a rule. The lanes of the DCVSPG recipe are listed in the table below. `dpl_lu` has a recipe of
+its own (`src/ebpass/layout/dpl.py`), whose tiles and Metal2 lanes are described in *ebpass
+logic-unit slice dpl_lu*, section 3.
 
 | Lane | Layer | Height | Reached from |
 |------|-------|--------|--------------|
