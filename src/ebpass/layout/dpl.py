@@ -7,8 +7,9 @@ from itertools import permutations, product
 
 from ebpass.layout.board import NM, Board, box, nm, span
 from ebpass.layout.draw import Painter
-from ebpass.layout.geometry import CellLayout, Pin
-from ebpass.layout.stack import Frame, RecipeError, Router, frame_shapes, small_pieces
+from ebpass.layout.geometry import CellLayout
+from ebpass.layout.stack import (Frame, RecipeError, Router, cell_frame, finish, frame_shapes,
+                                 small_pieces)
 from ebpass.passnet.dpl import Mux, complement
 
 ROUTE_BUDGET   = 5000
@@ -443,28 +444,7 @@ def draw(name, gate, template, ports, hint=None):
         router = LaneRouter(frame, plan, board, terminals, pins)
         if not router.route() or small_pieces(frame, board.shapes):
             continue
-        return _cell(name, template, frame, width, ports, board.shapes[start:]), index
+        cell = cell_frame(name, frame, width, ports)
+        finish(cell, board.shapes[start:], pins)
+        return cell, index
     raise RecipeError(f"no arrangement of {name} routes within {LAYOUT_BUDGET} rows")
-
-
-def _cell(name, template, frame, width, ports, shapes):
-    cell = CellLayout(name, width / NM, frame.height / NM)
-    for port in ports:
-        if port == "VDD":
-            cell.pins[port] = Pin(port, "INOUT", "POWER")
-        elif port == "VSS":
-            cell.pins[port] = Pin(port, "INOUT", "GROUND")
-        elif port in ("Z", "Z_N"):
-            cell.pins[port] = Pin(port, "OUTPUT")
-        else:
-            cell.pins[port] = Pin(port, "INPUT")
-    Painter(cell, template).frame()
-    pins = [port for port in ports if port not in ("VDD", "VSS")]
-    for shape in shapes:
-        if shape.role == "keepout":
-            if shape.net in pins and all(label[1] != shape.net for label in cell.labels):
-                cell.label(shape.net, (shape.x0 + shape.x1) / 2 / NM, (shape.y0 + shape.y1) / 2 / NM)
-            continue
-        net = shape.net if shape.layer in ("Metal1", "Metal2") else None
-        cell.add(shape.layer, shape.x0 / NM, shape.y0 / NM, shape.x1 / NM, shape.y1 / NM, net)
-    return cell

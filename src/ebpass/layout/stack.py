@@ -903,14 +903,15 @@ def draw(name, gate, template, ports, drive=1, hint=None):
             else:
                 continue
             placement, shapes, found = buffers, extra, (index, sides)
-        cell = _cell(name, frame, placement, ports)
-        _finish(cell, shapes, pins)
+        cell = cell_frame(name, frame, placement.width, ports)
+        finish(cell, shapes, pins)
         return cell, found
     raise RecipeError(f"no placement of {name} routes within {LAYOUT_BUDGET} placements")
 
 
-def _cell(name, frame, placement, ports):
-    cell = CellLayout(name, placement.width / NM, frame.height / NM)
+def cell_frame(name, frame, width, ports):
+    """An empty cell of the row with its pins declared."""
+    cell = CellLayout(name, width / NM, frame.height / NM)
     outputs = ("Z", "Z_N")
     for port in ports:
         if port == "VDD":
@@ -925,7 +926,8 @@ def _cell(name, frame, placement, ports):
     return cell
 
 
-def _finish(cell, shapes, pins):
+def finish(cell, shapes, pins):
+    """Routed shapes into the cell, with a label on each pin's grid point."""
     for shape in shapes:
         if shape.role == "keepout":
             if shape.net in pins and all(label[1] != shape.net for label in cell.labels):

@@ -16,8 +16,23 @@ PREFIX   = "f"
 PREFIX_N = "fb"
 
 
+class NetworkPair:
+    """Counts and family rule 3 of a gate's f and f-bar networks; restoring holds the
+    number of transistors that restore or drive the outputs."""
+
+    @property
+    def transistors(self):
+        f, fbar = self.f.transistors, self.fbar.transistors
+        return {"f": f, "fbar": fbar, "total": f + fbar + self.restoring}
+
+    def stack_rule_failures(self, limit=STACK_LIMIT):
+        variables = self.table.variables
+        return (stack_rule_failures(self.f, variables, limit)
+                + stack_rule_failures(self.fbar, variables, limit))
+
+
 @dataclass
-class DcvspgGate:
+class DcvspgGate(NetworkPair):
     """f network on Z, f-bar network on Z_N, and the cross-coupled pMOS pair.
 
     dcvspg() derives fbar_function from function. It is a field of its own so that a gate
@@ -43,18 +58,12 @@ class DcvspgGate:
         return nmos + [(PMOS, switch) for switch in self.pmos]
 
     @property
-    def transistors(self):
-        f, fbar = self.f.transistors, self.fbar.transistors
-        return {"f": f, "fbar": fbar, "total": f + fbar + len(self.pmos)}
+    def restoring(self):
+        return len(self.pmos)
 
     def evaluate(self):
         return GateEvaluation(evaluate(self.f, self.table),
                               evaluate(self.fbar, self.table, complement=True))
-
-    def stack_rule_failures(self, limit=STACK_LIMIT):
-        variables = self.table.variables
-        return (stack_rule_failures(self.f, variables, limit)
-                + stack_rule_failures(self.fbar, variables, limit))
 
 
 @dataclass

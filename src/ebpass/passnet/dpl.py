@@ -5,8 +5,8 @@
 from dataclasses import dataclass, field
 from typing import NamedTuple
 
-from ebpass.passnet.dcvspg import NMOS, PMOS, GateEvaluation
-from ebpass.passnet.evaluate import STACK_LIMIT, evaluate, stack_rule_failures, swing_failures
+from ebpass.passnet.dcvspg import NMOS, PMOS, GateEvaluation, NetworkPair
+from ebpass.passnet.evaluate import evaluate, swing_failures
 from ebpass.passnet.network import (COMPLEMENT, NMOS_SWITCH, PMOS_SWITCH, VDD, VSS, Network,
                                     Switch)
 
@@ -68,7 +68,7 @@ def network(tree, output, prefix):
 
 
 @dataclass
-class DplGate:
+class DplGate(NetworkPair):
     """f network on F, f-bar network on F_N, each of transmission gates, and two restoring
     inverters: Z from F_N and Z_N from F."""
 
@@ -93,20 +93,14 @@ class DplGate:
         return found
 
     @property
-    def transistors(self):
-        f, fbar = self.f.transistors, self.fbar.transistors
-        return {"f": f, "fbar": fbar, "total": f + fbar + 2 * len(self.inverters)}
+    def restoring(self):
+        return 2 * len(self.inverters)
 
     def evaluate(self):
         return DplEvaluation(evaluate(self.f, self.table),
                              evaluate(self.fbar, self.table, complement=True),
                              swing_failures(self.f, self.table)
                              + swing_failures(self.fbar, self.table, complement=True))
-
-    def stack_rule_failures(self, limit=STACK_LIMIT):
-        variables = self.table.variables
-        return (stack_rule_failures(self.f, variables, limit)
-                + stack_rule_failures(self.fbar, variables, limit))
 
 
 @dataclass
