@@ -84,8 +84,20 @@ pin holds a Via1 landing on the Metal2 and Metal1 track grid. The recipe
 least crowded first, and records the one that routed in the hints file.
 
 The built cell is 14.40 um wide (30 sites) and 48.38 um2, from `ebpass cell dpl_lu` at commit
-f4b4415. The kit has no logic-unit cell of its own. Datasheet comparisons with the
-kit's nearest cells come with characterisation.
+f4b4415. The kit has no logic-unit cell. Its nearest single-rail form is a `sg13g2_mux4_1`
+selecting among `sg13g2_xor2_1`, `sg13g2_or2_1` and `sg13g2_nand2_1` (and a tie-low cell for
+the 11 row), with a `sg13g2_inv_1` for the complement output. The areas below are the SIZE of
+each MACRO in the kit's LEF, summed by hand, with the tie cell left out.
+
+| Form | Area (um2) |
+|------|------------|
+| `dpl_lu` | 48.38 |
+| mux4_1 + xor2_1 + or2_1 + nand2_1 | 68.95 |
+| the same with inv_1 for Z_N | 74.39 |
+
+Note that `dpl_lu` also needs both rails of every input, which the kit form does not. Each
+output inverter has a pMOS of the pMOS row's 0.40 um against an nMOS of 0.65 um, so the rising
+output edge is the slower one; characterisation will give both edges.
 
 ## 4. Verification
 
