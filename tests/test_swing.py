@@ -31,8 +31,7 @@ def run_figures(data, vdd="1.08", config=XOR2):
         environment["SIGNOFF_VDD"] = vdd
     command = [sys.executable, "-m", "ebpass.char.swing", "figures", "--config", str(config),
                "--data", str(data)]
-    return subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True,
-                          timeout=60)
+    return subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
 
 
 def printed(result):

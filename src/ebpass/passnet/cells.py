@@ -56,7 +56,7 @@ class Cell:
 
 @dataclass
 class DplCell(Cell):
-    """A double pass-transistor cell, whose network is a multiplexer tree given by hand.
+    """A double pass-transistor cell, whose network is the multiplexer tree of its entry.
 
     A variable that reaches a pass source is a pass input even where it also drives gates,
     because its driver then carries the network's current.

@@ -86,8 +86,8 @@ least crowded first, and records the one that routed in the hints file.
 The built cell is 14.40 um wide (30 sites) and 48.38 um2, from `ebpass cell dpl_lu` at commit
 f4b4415. The kit has no logic-unit cell. Its nearest single-rail form is a `sg13g2_mux4_1`
 selecting among `sg13g2_xor2_1`, `sg13g2_or2_1` and `sg13g2_nand2_1` (and a tie-low cell for
-the 11 row), with a `sg13g2_inv_1` for the complement output. The areas below are the SIZE of
-each MACRO in the kit's LEF, summed by hand, with the tie cell left out.
+the 11 row), with a `sg13g2_inv_1` for the complement output. The areas below add up the SIZE
+of each MACRO in the kit's LEF, with the tie cell left out.
 
 | Form | Area (um2) |
 |------|------------|
