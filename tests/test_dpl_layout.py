@@ -19,7 +19,7 @@ def plan_for(changes=None):
     template = row_template.build()
     if changes:
         template = replace(template, rules=dict(template.rules, **changes))
-    frame = dpl._frame(template)
+    frame = dpl.Frame(template)
     return template, frame, dpl.Plan(frame)
 
 

@@ -307,7 +307,7 @@ def test_metal2_on_reserved_tracks(drawn, name):
     levels = set(frame.metal2_levels) | {frame.bottom_track} | set(frame.gap_tracks) \
         | set(frame.upper_tracks)
     if name in library.SINGLE_DRIVE:
-        levels = set(dpl.Plan(dpl._frame(template)).levels)
+        levels = set(dpl.Plan(dpl.Frame(template)).levels)
     for shape in layout.on("Metal2"):
         assert shape.width > shape.height, shape
         assert nm(shape.y0 + shape.y1) // 2 in levels, shape

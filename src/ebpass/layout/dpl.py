@@ -76,9 +76,9 @@ class Plan:
         # landing on either diffusion riser, so that every riser can take every lane
         space = nm(rules["M1.b"])
         self.step = -(-(frame.via + frame.via_side + space + frame.contact + frame.endcap) // 5) * 5
-        self.half = frame.pitch // 2
         self.riser = (frame.nmos_strap[0], frame.pmos_strap[1])
-        self.metal1_limit = (frame.template_rail + space, frame.height - frame.template_rail - space)
+        rail = nm(frame.template.rail_width) // 2
+        self.metal1_limit = (rail + space, frame.height - rail - space)
 
         # GatPoly of the crossing: the run clears the metal gate's end by Gat.b, and the
         # pMOS gate contacts sit one Gat.b above the run
@@ -94,12 +94,6 @@ class Plan:
         levels = [frame.track * index for index in range(1, round(frame.height / frame.track))]
         self.levels = sorted({self.contact_y if abs(y - self.contact_y) < frame.track // 2 else y
                               for y in levels})
-
-
-def _frame(template):
-    frame = Frame(template)
-    frame.template_rail = nm(template.rail_width) // 2
-    return frame
 
 
 # ------------------------------------------------------------------------------
@@ -256,11 +250,6 @@ class LaneRouter(Router):
             if stretched is not None:
                 yield [stretched] + shapes
 
-    def reach(self, terminal, layer, y):
-        if layer != "Metal2":
-            return None
-        return next(self.landings(terminal, y), None)
-
     def plans(self, net):
         terminals = self.terminals[net]
         if len(terminals) < 2:
@@ -280,8 +269,6 @@ class LaneRouter(Router):
                 yield shapes + self.run("Metal2", y, xs, net), ("Metal2", y)
 
     def lanes(self, net):
-        xs = [post.x for post in self.terminals[net]]
-        middle = (min(xs) + max(xs)) // 2
         # lanes nearest the middle of the cell height first spread the nets evenly
         return sorted(self.plan.levels, key=lambda y: (abs(y - self.frame.height // 2), y))
 
@@ -412,7 +399,7 @@ def draw(name, gate, template, ports, hint=None):
 
     Rows are tried narrowest and least crowded first, the hinted one before them.
     """
-    frame = _frame(template)
+    frame = Frame(template)
     plan = Plan(frame)
     pins = [port for port in ports if port not in ("VDD", "VSS")]
     inverters = {"F_N": "Z", "F": "Z_N"}
