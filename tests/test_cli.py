@@ -66,6 +66,7 @@ BAD_CELL = {
     "unknown cell":  ["cell", "nokit_cell", "--drive", "1", "--out", "{out}"],
     "drive 3":       ["cell", "dcvspg_xor2", "--drive", "3", "--out", "{out}"],
     "drive 0":       ["cell", "dcvspg_xor2", "--drive", "0", "--out", "{out}"],
+    "dpl drive 2":   ["cell", "dpl_lu", "--drive", "2", "--out", "{out}"],
     "garbled drive": ["cell", "dcvspg_xor2", "--drive", "x", "--out", "{out}"],
     "no out":        ["cell", "dcvspg_xor2", "--drive", "1"],
     "no name":       ["cell", "--drive", "1", "--out", "{out}"],
@@ -292,3 +293,11 @@ def test_template_error_exits_2(capsys, monkeypatch, tmp_path):
     assert (code, output) == (2, "")
     assert "cannot build the row template" in one_error_line(errors)
     assert not out.exists()
+
+
+def test_logic_unit_writes_views(capsys, tmp_path):
+    out = tmp_path / "cells"
+    code, output, errors = run(capsys, "cell", "dpl_lu", "--drive", 1, "--out", out)
+    assert (code, errors) == (0, "")
+    assert sorted(tree(out)) == ["dpl_lu.gds", "dpl_lu.lef", "dpl_lu.v"]
+    assert "dpl_lu: 14.40 x 3.36 um" in output
