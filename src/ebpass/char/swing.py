@@ -53,8 +53,8 @@ def pass_nodes(cell):
 
 
 def ports(cell):
-    pins = [pin for variable in variables(cell) for pin in (variable, variable + "_N")]
-    return pins + ["Z", "Z_N", "VDD", "VSS"]
+    variables(cell)
+    return CELLS[base_name(cell)].ports
 
 
 def vectors(cell):

@@ -31,9 +31,7 @@ def cell_name(name, drive=1):
 
 
 def ports(name):
-    variables = NETWORKS[name].variables
-    pins = [pin for variable in variables for pin in (variable, variable + "_N")]
-    return pins + ["Z", "Z_N", "VDD", "VSS"]
+    return NETWORKS[name].ports
 
 
 def read_hints(path=None):

@@ -37,6 +37,12 @@ class Cell:
     def variables(self):
         return self.table.variables
 
+    @property
+    def ports(self):
+        """Pins in the order of the CDL, the deck and the Verilog model."""
+        pins = [pin for variable in self.variables for pin in (variable, variable + "_N")]
+        return pins + ["Z", "Z_N", "VDD", "VSS"]
+
     def pin_roles(self):
         """Role of each input pin, both rails of a variable taking its role."""
         return {pin: self.roles[variable] for variable in self.variables
