@@ -26,5 +26,15 @@ module dcvspg_fa_carry (A, A_N, B, B_N, CI, CI_N, Z, Z_N);
   assign Z     = legal ? f : 1'bx;
   assign Z_N   = legal ? ~f : 1'bx;
 
+  // Typical corner, input slew 35 ps, load 4 fF
+  specify
+    (A => Z) = (0.1109, 0.0636);
+    (B => Z) = (0.1173, 0.0672);
+    (CI => Z) = (0.1049, 0.0558);
+    (A => Z_N) = (0.1086, 0.0667);
+    (B => Z_N) = (0.1172, 0.0667);
+    (CI => Z_N) = (0.1060, 0.0555);
+  endspecify
+
 endmodule
 `endcelldefine

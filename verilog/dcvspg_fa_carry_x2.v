@@ -26,5 +26,15 @@ module dcvspg_fa_carry_x2 (A, A_N, B, B_N, CI, CI_N, Z, Z_N);
   assign Z     = legal ? f : 1'bx;
   assign Z_N   = legal ? ~f : 1'bx;
 
+  // Typical corner, input slew 35 ps, load 4 fF
+  specify
+    (A => Z) = (0.1258, 0.1881);
+    (B => Z) = (0.1276, 0.1972);
+    (CI => Z) = (0.1153, 0.1862);
+    (A => Z_N) = (0.1067, 0.1903);
+    (B => Z_N) = (0.1118, 0.1947);
+    (CI => Z_N) = (0.1015, 0.1818);
+  endspecify
+
 endmodule
 `endcelldefine

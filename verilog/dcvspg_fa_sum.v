@@ -26,5 +26,15 @@ module dcvspg_fa_sum (A, A_N, B, B_N, CI, CI_N, Z, Z_N);
   assign Z     = legal ? f : 1'bx;
   assign Z_N   = legal ? ~f : 1'bx;
 
+  // Typical corner, input slew 35 ps, load 4 fF
+  specify
+    (A => Z) = (0.1202, 0.0765);
+    (B => Z) = (0.1259, 0.0727);
+    (CI => Z) = (0.1128, 0.0610);
+    (A => Z_N) = (0.1233, 0.0681);
+    (B => Z_N) = (0.1253, 0.0696);
+    (CI => Z_N) = (0.1129, 0.0577);
+  endspecify
+
 endmodule
 `endcelldefine

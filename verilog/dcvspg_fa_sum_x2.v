@@ -26,5 +26,15 @@ module dcvspg_fa_sum_x2 (A, A_N, B, B_N, CI, CI_N, Z, Z_N);
   assign Z     = legal ? f : 1'bx;
   assign Z_N   = legal ? ~f : 1'bx;
 
+  // Typical corner, input slew 35 ps, load 4 fF
+  specify
+    (A => Z) = (0.1096, 0.1789);
+    (B => Z) = (0.1121, 0.1802);
+    (CI => Z) = (0.0998, 0.1675);
+    (A => Z_N) = (0.1163, 0.1782);
+    (B => Z_N) = (0.1141, 0.1832);
+    (CI => Z_N) = (0.1021, 0.1698);
+  endspecify
+
 endmodule
 `endcelldefine

@@ -26,5 +26,15 @@ module dcvspg_mux2 (S, S_N, A, A_N, B, B_N, Z, Z_N);
   assign Z     = legal ? f : 1'bx;
   assign Z_N   = legal ? ~f : 1'bx;
 
+  // Typical corner, input slew 35 ps, load 4 fF
+  specify
+    (S => Z) = (0.0688, 0.0373);
+    (A => Z) = (0.0623, 0.0368);
+    (B => Z) = (0.0621, 0.0367);
+    (S => Z_N) = (0.0687, 0.0372);
+    (A => Z_N) = (0.0623, 0.0367);
+    (B => Z_N) = (0.0621, 0.0366);
+  endspecify
+
 endmodule
 `endcelldefine

@@ -26,5 +26,15 @@ module dcvspg_mux2_x2 (S, S_N, A, A_N, B, B_N, Z, Z_N);
   assign Z     = legal ? f : 1'bx;
   assign Z_N   = legal ? ~f : 1'bx;
 
+  // Typical corner, input slew 35 ps, load 4 fF
+  specify
+    (S => Z) = (0.0644, 0.1105);
+    (A => Z) = (0.0630, 0.1046);
+    (B => Z) = (0.0630, 0.1046);
+    (S => Z_N) = (0.0647, 0.1107);
+    (A => Z_N) = (0.0633, 0.1048);
+    (B => Z_N) = (0.0633, 0.1048);
+  endspecify
+
 endmodule
 `endcelldefine

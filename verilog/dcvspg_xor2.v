@@ -22,5 +22,13 @@ module dcvspg_xor2 (A, A_N, B, B_N, Z, Z_N);
   assign Z     = legal ? f : 1'bx;
   assign Z_N   = legal ? ~f : 1'bx;
 
+  // Typical corner, input slew 35 ps, load 4 fF
+  specify
+    (A => Z) = (0.0635, 0.0373);
+    (B => Z) = (0.0697, 0.0376);
+    (A => Z_N) = (0.0636, 0.0373);
+    (B => Z_N) = (0.0697, 0.0376);
+  endspecify
+
 endmodule
 `endcelldefine

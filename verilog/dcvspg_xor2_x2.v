@@ -22,5 +22,13 @@ module dcvspg_xor2_x2 (A, A_N, B, B_N, Z, Z_N);
   assign Z     = legal ? f : 1'bx;
   assign Z_N   = legal ? ~f : 1'bx;
 
+  // Typical corner, input slew 35 ps, load 4 fF
+  specify
+    (A => Z) = (0.0634, 0.1052);
+    (B => Z) = (0.0644, 0.1107);
+    (A => Z_N) = (0.0636, 0.1054);
+    (B => Z_N) = (0.0648, 0.1109);
+  endspecify
+
 endmodule
 `endcelldefine

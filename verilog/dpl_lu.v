@@ -32,5 +32,17 @@ module dpl_lu (A, A_N, B, B_N, S0, S0_N, S1, S1_N, Z, Z_N);
   assign Z     = legal ? f : 1'bx;
   assign Z_N   = legal ? ~f : 1'bx;
 
+  // Typical corner, input slew 35 ps, load 4 fF
+  specify
+    (A => Z) = (0.1313, 0.1709);
+    (B => Z) = (0.1032, 0.1235);
+    (S0 => Z) = (0.1319, 0.1723);
+    (S1 => Z) = (0.1379, 0.1838);
+    (A => Z_N) = (0.1355, 0.1716);
+    (B => Z_N) = (0.1103, 0.1338);
+    (S0 => Z_N) = (0.1451, 0.1945);
+    (S1 => Z_N) = (0.1441, 0.1876);
+  endspecify
+
 endmodule
 `endcelldefine

@@ -10,6 +10,8 @@ import sys
 import tempfile
 from pathlib import Path
 
+from ebpass.char import run as characterisation
+from ebpass.char.plan import PlanError, read_corners
 from ebpass.layout import library
 from ebpass.layout.stack import RecipeError
 from ebpass.passnet import CELLS as NETWORKS
@@ -19,6 +21,9 @@ from ebpass.tech import template as row_template
 from ebpass.tech.rules import RuleTableError
 from ebpass.tech.template import TemplateError
 from ebpass.views.lef import cell_lef, site_lef
+from ebpass.views.liberty import LibertyError
+from ebpass.views.specify import LIBERTY as SPECIFY_LIBERTY
+from ebpass.views.specify import path_delays, specify_lines
 from ebpass.views.verilog import dual_rail_model
 
 
@@ -86,8 +91,15 @@ def cell_command(arguments):
     try:
         roles = network.pin_roles()
         lef = cell_lef(layout, generator=command, roles=roles)
+        delays = path_delays(name)
+        if delays is None:
+            print(f"ebpass: warning: {name} is not in {SPECIFY_LIBERTY}, so its model has no "
+                  f"specify block until make char and make views", file=sys.stderr)
         model = dual_rail_model(name, network.variables, set(network.table.minterms),
-                                generator=command, roles=roles)
+                                generator=command, roles=roles,
+                                specify=specify_lines(delays) if delays else None)
+    except LibertyError as error:
+        raise UsageError(f"cannot take the path delays of {name}: {error}") from None
     except ValueError as error:
         raise UsageError(f"cannot write the views of {name}: {error}") from None
     files = {
@@ -191,6 +203,30 @@ def synth_command(arguments):
         raise CheckFailed(f"{' and '.join(failed)} form fails the switch-level proof")
 
 
+def library_cells():
+    return [library.cell_name(name, drive) for name in library.CELLS
+            for drive in library.drives(name)]
+
+
+def char_command(arguments):
+    known = library_cells()
+    cells = _names(arguments.cells) if arguments.cells else known
+    unknown = [cell for cell in cells if cell not in known]
+    if unknown:
+        raise UsageError(f"unknown cell {', '.join(unknown)}; known: {', '.join(known)}")
+    corners = _names(arguments.corners) if arguments.corners else tuple(read_corners())
+    _writable(arguments.out)
+    try:
+        written, seconds = characterisation.library(cells, corners, arguments.out,
+                                                    runs=arguments.runs, workers=arguments.jobs)
+    except (characterisation.CharError, PlanError) as error:
+        raise UsageError(str(error)) from None
+    for path in written:
+        print(f"wrote {path}")
+    print(f"characterisation: {len(cells)} cells at {len(corners)} corners, "
+          f"{seconds / 60:.1f} core-minutes of ngspice")
+
+
 def parser():
     top = Parser(prog="ebpass", description="Differential pass-gate cells for IHP SG13G2")
     commands = top.add_subparsers(dest="command", required=True, parser_class=Parser)
@@ -217,6 +253,14 @@ def parser():
                            help="branch-and-bound nodes of the minimal search")
     synthesis.add_argument("--json", action="store_true")
     synthesis.set_defaults(run=synth_command)
+
+    char = commands.add_parser("char", help="characterise cells with ngspice, write Liberty")
+    char.add_argument("--cells", help="cells, comma-separated (default: every library cell)")
+    char.add_argument("--corners", help="corners, comma-separated (default: every corner)")
+    char.add_argument("--out", required=True)
+    char.add_argument("--runs", default=characterisation.RUNS, help="run folders")
+    char.add_argument("--jobs", type=_count, help="ngspice processes at once (default: cores)")
+    char.set_defaults(run=char_command)
 
     site = commands.add_parser("site", help="write the site LEF")
     site.add_argument("--out", required=True)

@@ -95,7 +95,8 @@ def function_lines(variables, minterms, size):
 # Model
 # ------------------------------------------------------------------------------
 
-def dual_rail_model(cell, variables, minterms, outputs=("Z", "Z_N"), generator=None, roles=None):
+def dual_rail_model(cell, variables, minterms, outputs=("Z", "Z_N"), generator=None, roles=None,
+                    specify=None):
     if isinstance(variables, str) or isinstance(outputs, str):
         raise ValueError(f"{cell} takes variables and outputs as sequences of names, not one string")
     variables = tuple(variables)
@@ -132,4 +133,6 @@ def dual_rail_model(cell, variables, minterms, outputs=("Z", "Z_N"), generator=N
               f"  assign {'legal'.ljust(width)} = {pairs};",
               f"  assign {true.ljust(width)} = legal ? f : 1'bx;",
               f"  assign {complement.ljust(width)} = legal ? ~f : 1'bx;"]
+    if specify:
+        lines += [""] + list(specify)
     return "\n".join(lines) + "\n\nendmodule\n`endcelldefine\n"

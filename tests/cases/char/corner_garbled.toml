@@ -1,0 +1,3 @@
+kind = "cells"
+[[corner]
+name = "typ_test"

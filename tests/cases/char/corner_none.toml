@@ -1,0 +1,3 @@
+# limits without any corner
+kind = "cells"
+kit  = "ihp-sg13g2"

@@ -24,19 +24,23 @@ The tool is used through the four commands below.
 | `ebpass macro lu8 --bits 8 --out build/lu8` | the lu8 macro and its block LEF |
 | `ebpass check` | switch-level proof of every cell network against its truth table |
 | `ebpass site --out build/cells` | the site LEF of the row |
+| `ebpass char --out build/lib` | Liberty of every cell at both corners from ngspice on the netlists that `signoff extract` writes (`--cells`, `--corners` and `--jobs` narrow it) |
 | `ebpass hints` | searches the placement of every cell and records it in `src/ebpass/layout/hints.toml` |
 | `make drc lvs char block` | sign-off steps on the built library |
 
 At this stage `ebpass cell` builds `dcvspg_xor2`, `dcvspg_mux2`, `dcvspg_fa_sum` and
 `dcvspg_fa_carry` at drives 1 and 2, all from one recipe that takes the BTS networks that
 `ebpass synth` gives for their tables, and `dpl_lu` at drive 1 from a recipe of
-transmission-gate tiles. Each build tries the placement recorded in the hints file
+transmission-gate tiles. `make char` characterises all nine cells at `typ_1p20V_25C` and
+`slow_1p08V_125C` and writes their Liberty into build/lib, and `make views` copies it into lib/
+with the LEF and the Verilog models, whose specify delays are taken from the typical Liberty.
+`make datasheets` writes the one-page datasheet of every cell into doc/cells. Each build tries the placement recorded in the hints file
 first and searches only when that placement no longer routes, which takes up to a few minutes
 for a full-adder cell; `make hints` renews the file. `ebpass macro` is not built yet. The make
-targets of this stage are `cells`, `drc`, `lvs`, `views` (copies the built LEF and Verilog into
-`lef/` and `verilog/`), `hints`, `synth-speed` (run times of synth on fixed-seed random tables),
+targets of this stage are `cells`, `drc`, `lvs`, `char`, `views` (copies the built Liberty, LEF
+and Verilog into `lib/`, `lef/` and `verilog/`), `datasheets`, `hints`, `synth-speed` (run times of synth on fixed-seed random tables),
 `swing-deck` (the deck of the DC full-swing bench, from `[library] cells`) and `test`, and
-`char` and `block` come with characterisation and the macro. An unknown cell or drive, a bad
+`block` comes with the macro. An unknown cell or drive, a bad
 truth table, a garbled hints file, or an output folder that cannot be written, gives one line
 on stderr and exit status 2, and nothing is left half-written.
 
@@ -47,8 +51,8 @@ exit status 1. The method and the recomputed examples of the Radhakrishnan paper
 *ebpass synth and the Radhakrishnan examples*. The row template and the cell recipe are
 described in *ebpass row template*, and the full-adder pair, the pin roles and drive 2 in
 *ebpass full-adder pair and drive 2*. The DC full-swing bench and its hand comparison are
-described in *ebpass full-swing bench*, and the logic-unit slice in *ebpass logic-unit slice
-dpl_lu*.
+described in *ebpass full-swing bench*, the logic-unit slice in *ebpass logic-unit slice
+dpl_lu*, and the characterisation in *ebpass characterisation*.
 
 ## 3. Set-up
 
