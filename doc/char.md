@@ -85,3 +85,8 @@ The items below are not in the Liberty files.
 | State-dependent arcs with `when` | one arc per input and output holds the slowest side state |
 | Internal energy of an input toggle that leaves the outputs still | not measured |
 | Energy drawn from the drivers of pass inputs | Liberty counts the supplies only, so a pass input's driver carries energy that is not in the cell's tables |
+
+Because the load of a drive-1 output is charged partly through the pass devices from the input
+driver, VDD supplies less than C V squared at large loads, and the internal energy of the
+drive-1 cells turns negative there (down to about -7.7 fJ at 16 fF, typical corner). The sum
+of internal and switching energy is still the energy that VDD supplies.
