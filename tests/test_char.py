@@ -13,7 +13,7 @@ from ebpass.char import deck
 from ebpass.char import run as characterisation
 from ebpass.char.plan import PlanError, plan, read_corners
 from ebpass.char.tables import (MOST_ADDED, MOST_ADDED_LOADS, Arc, CellTables, Run, TableError,
-                                bends, build, read_run)
+                                bends, build, max_load, read_run)
 from ebpass.views.liberty import (CellView, LibertyError, interpolate, library_text, read,
                                   table, templates_of)
 from ebpass.views.specify import path_delays
@@ -392,7 +392,7 @@ def demo_tables():
     leakage = [(f"condition{index}", 8e-11) for index in range(4)]
     tables = CellTables("dcvspg_xor2", corner.name, corner.vdd, LIB_SLEWS, LIB_LOADS, arcs,
                         energy, capacitance, leakage)
-    view = CellView(tables, 5.5, ("A", "B"), frozenset({1, 2}), 0.6)
+    view = CellView(tables, 5.5, ("A", "B"), frozenset({1, 2}), 0.6, LIB_LOADS[-1])
     return library_text(corner, [view], "test_char")
 
 
@@ -575,3 +575,39 @@ def test_char_unwritable_out(capsys, tmp_path, monkeypatch):
     code, errors = char(capsys, "--cells", "dcvspg_xor2", "--out", blocker / "lib")
     assert code == 2
     assert len(errors) == 1 and errors[0].startswith("ebpass: ")
+
+
+# ------------------------------------------------------------------------------
+# Load limit
+# ------------------------------------------------------------------------------
+
+def limit_tables(rows):
+    """One arc per row of transitions at the fastest input, over loads 1, 2 and 4 fF."""
+    loads = (0.001, 0.002, 0.004)
+    arcs = []
+    for row in rows:
+        grid = [list(row), [value * 2 for value in row]]
+        arcs.append(Arc("A", "Z", "positive_unate", {"rise": grid, "fall": grid},
+                        {"rise": grid, "fall": [[0.01] * 3, [0.01] * 3]}, {}))
+    return CellTables("demo", TYPICAL, VDD, (0.005, 0.6), loads, arcs, {}, {}, [])
+
+
+def test_max_load_within_transition_is_last_load():
+    assert max_load(limit_tables([(0.1, 0.2, 0.59)]), 0.6) == 0.004
+
+
+def test_max_load_just_past_transition_is_cut():
+    # 0.61 ns at 4 fF crosses 0.6 ns at 3.95 fF
+    assert max_load(limit_tables([(0.1, 0.2, 0.61)]), 0.6) == pytest.approx(0.00395)
+
+
+def test_max_load_takes_the_least_in_both_orders():
+    # 0.5 ns at 2 fF and 0.7 ns at 4 fF cross 0.6 ns at 3 fF
+    slower, faster = (0.1, 0.5, 0.7), (0.1, 0.2, 0.61)
+    assert max_load(limit_tables([slower, faster]), 0.6) == pytest.approx(0.003)
+    assert max_load(limit_tables([faster, slower]), 0.6) == pytest.approx(0.003)
+
+
+def test_max_load_past_transition_at_least_load_fails():
+    with pytest.raises(TableError):
+        max_load(limit_tables([(0.61, 0.7, 0.8)]), 0.6)

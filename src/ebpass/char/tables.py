@@ -2,6 +2,7 @@
 # tables.py  Liberty tables from the characterisation runs
 # ------------------------------------------------------------------------------
 
+import math
 import re
 from dataclasses import dataclass, field
 
@@ -258,3 +259,27 @@ def bends(tables):
 
     return (midpoints(tables.slews, slew_marks, MOST_ADDED),
             midpoints(tables.loads, load_marks, MOST_ADDED_LOADS))
+
+
+# ------------------------------------------------------------------------------
+# Load limit
+# ------------------------------------------------------------------------------
+
+def max_load(tables, max_transition):
+    """Largest load at which every output transition, at the fastest input, stays within
+    max_transition; the last load index if none reaches it."""
+    limit = tables.loads[-1]
+    for arc in tables.arcs:
+        for sense in ("rise", "fall"):
+            row = arc.slew[sense][0]
+            for index in range(1, len(row)):
+                if row[index] > max_transition >= row[index - 1]:
+                    low, high = tables.loads[index - 1], tables.loads[index]
+                    share = (max_transition - row[index - 1]) / (row[index] - row[index - 1])
+                    limit = min(limit, low + (high - low) * share)
+                    break
+            if row[0] > max_transition:
+                raise TableError(f"{tables.cell} at {tables.corner}: the {arc.variable} to "
+                                 f"{arc.output} {sense} transition exceeds {max_transition} ns "
+                                 f"at the least load")
+    return math.floor(round(limit * 1e5, 6)) / 1e5

@@ -56,6 +56,7 @@ class CellView:
     variables: tuple
     minterms:  frozenset
     max_slew:  float
+    max_load:  float
 
 
 def header(corner, generator):
@@ -149,7 +150,7 @@ def cell_lines(view):
                   f'{i3}function : "{text}";',
                   f'{i3}related_power_pin : "VDD";',
                   f'{i3}related_ground_pin : "VSS";',
-                  f"{i3}max_capacitance : {number(tables.loads[-1])};",
+                  f"{i3}max_capacitance : {number(view.max_load)};",
                   f"{i3}max_transition : {number(view.max_slew)};"]
         for arc in tables.arcs:
             if arc.output != output:
