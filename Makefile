@@ -96,7 +96,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v -E '^\s*(#|$$)' signoff/pending
 
-test: cells char pending
+test: cells char build/doc/cells pending
 	$(EBPASS) check
 	PYTHONPATH=src $(PYTHON) -m pytest -q tests
 	$(SIGNOFF) run $(CONFIG)

@@ -177,23 +177,27 @@ The cases and their status are given in the table below.
      - A pass input (a data input of ``dcvspg_mux2`` driven by ``dpl_lu``, for example) puts
        the driver's resistance in series with the load beyond the pass transistor. Neither
        Liberty table holds it, which the review estimates at about 100 ps for 3 kohm and 50 fF.
-     - holds, still open
-     - Each pass input is characterised through the weakest driver allowed on it, and the
-       netlist test rejects weaker drivers. The review bench shows the case on
-       ``dcvspg_mux2``: a 3 kohm driver on A adds 235 ps (typical) and 256 ps (slow) to the
-       fall of Z into 50 fF, more than the review's first-order 103 ps, because the pass nMOS
-       loses gate drive while its source is held up.
-     - Stage 4, pending row and stretch row ``pass_input_driver``.
+     - holds, settled in part
+     - A usage rule names the weakest driver allowed on each pass input, from ngspice runs of
+       kit drivers on the extracted cells against static timing at both corners (for
+       example ``sg13g2_buf_8`` on A and B of ``dcvspg_mux2``). Under it the review bench
+       adds 3.3 % (typical) and 3.4 % (slow) to the delay. The rule holds only with Liberty
+       arcs from both rails of a pair, and no driver keeps the early side of the tolerance.
+     - Stage 4: tests/test_usage.py, binding row ``pass_input_driver_pct``, stretch rows
+       ``pass_input_driver`` and ``pass_input_driver_outside``, pending rows
+       ``review:driver_resistance``, ``review:driver_early`` and ``brief:usage:lu8_netlist``.
    * - 2
      - Z's pMOS keeps pulling until Z_N has switched, so the delay of Z depends on the load on
        Z_N. Tables indexed by Z's own load give optimistic timing when Z and Z_N are loaded
        unequally.
-     - holds, still open
-     - Each arc is simulated with the other output at its smallest load and at its
-       max_capacitance, and the slower delay and slew go in the table. The review bench shows
-       the case on ``dcvspg_mux2``: with 2 fF on Z, 50 fF on Z_N stretches the rise of Z from
-       36 ps to 88 ps (typical) and from 58 ps to 178 ps (slow), while the fall moves by 1 ps.
-     - Stage 4, pending row and stretch row ``other_output_load``.
+     - holds, settled
+     - The tables hold equal loads on both outputs, as signoff re-simulates them, and the
+       usage rule keeps the heavier output load of a drive-1 cell within 1.1 times the lighter
+       (1.07 for ``dcvspg_fa_sum``) and a pass input's transition within 300 ps. At the edge
+       of that band the review bench gives a delay ratio of 1.034 (typical) and 1.036 (slow).
+       The drive-2 cells and ``dpl_lu`` take any other load up to their max_capacitance.
+     - Stage 4: tests/test_usage.py, binding row ``other_output_load``, stretch row
+       ``other_output_load_outside``, pending row ``brief:usage:lu8_netlist``.
    * - 3
      - Charge that lu8's input ports pass onto the sum node is counted neither by OpenSTA nor by
        the VDD current in ngspice. The complement inputs, each serving eight bits, were costed as

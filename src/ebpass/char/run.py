@@ -10,7 +10,7 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from ebpass.char import deck, tables
+from ebpass.char import deck, tables, usage
 from ebpass.char.plan import PlanError, plan, read_corners
 from ebpass.views.liberty import CellView, library_name, library_text
 
@@ -137,8 +137,11 @@ def library(cells, corner_names, out, runs=RUNS, workers=None, limits=None):
         views = []
         for cell in cells:
             cell_plan = plan(cell)
-            views.append(CellView(results[(cell, corner.name)], area(cell), cell_plan.variables,
-                                  cell_plan.minterms, max(cell_plan.slews)))
+            cell_tables = results[(cell, corner.name)]
+            max_slew = max(cell_plan.slews)
+            limit = min(tables.max_load(cell_tables, max_slew), usage.MAX_LOAD[cell])
+            views.append(CellView(cell_tables, area(cell), cell_plan.variables,
+                                  cell_plan.minterms, max_slew, limit))
         path = out / f"{library_name(corner.name)}.lib"
         staging = path.with_suffix(".lib.part")
         staging.write_text(library_text(corner, views, GENERATOR))

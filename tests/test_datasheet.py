@@ -1,0 +1,296 @@
+# ------------------------------------------------------------------------------
+# test_datasheet.py  Cell datasheet pages and layout drawings
+# ------------------------------------------------------------------------------
+
+import sys
+import types
+
+import gdstk
+import pytest
+
+from ebpass.char import usage
+from ebpass.char.plan import Corner
+from ebpass.char.tables import Arc, CellTables
+from ebpass.views import datasheet
+from ebpass.views.liberty import CellView, library_text
+
+CELL    = "dcvspg_xor2"
+CORNERS = {"typ_1p20V_25C": (Corner("typ_1p20V_25C", "tt", 1.2, 25), 1.0),
+           "slow_1p08V_125C": (Corner("slow_1p08V_125C", "ss", 1.08, 125), 2.0)}
+SLEWS   = (0.015, 0.075)
+LOADS   = (0.001, 0.007)
+
+LEF = """\
+MACRO dcvspg_xor2
+  SIZE 3.84 BY 3.36 ;
+  PIN A
+    DIRECTION INPUT ;
+  END A
+  PIN A_N
+    DIRECTION INPUT ;
+  END A_N
+  PIN B
+    DIRECTION INPUT ;
+  END B
+  PIN B_N
+    DIRECTION INPUT ;
+  END B_N
+  PIN Z
+    DIRECTION OUTPUT ;
+  END Z
+  PIN Z_N
+    DIRECTION OUTPUT ;
+  END Z_N
+  PIN VDD
+    DIRECTION INOUT ;
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+  END VSS
+END dcvspg_xor2
+"""
+
+KIT = """\
+library (made_up_kit) {
+  cell (sg13g2_xor2_1) {
+    area : 15.25;
+  }
+}
+"""
+
+
+# ------------------------------------------------------------------------------
+# Inputs
+# ------------------------------------------------------------------------------
+
+def plane(base, scale, slews=SLEWS, loads=LOADS):
+    """Table linear in slew and load, so the value at 35 ps and 4 fF is exact."""
+    return [[scale * (base + 0.5 * slew + 5 * load) for load in loads] for slew in slews]
+
+
+def liberty(scale, slews=SLEWS, loads=LOADS):
+    arcs = []
+    for index, (variable, output) in enumerate((("A", "Z"), ("A", "Z_N"),
+                                                ("B", "Z"), ("B", "Z_N"))):
+        base = 0.01 * (index + 1)
+        arcs.append(Arc(variable, output, "non_unate",
+                        {"rise": plane(base, scale, slews, loads),
+                         "fall": plane(base + 0.001, scale, slews, loads)},
+                        {"rise": plane(base + 0.002, scale, slews, loads),
+                         "fall": plane(base + 0.003, scale, slews, loads)},
+                        {}))
+    energy = {variable: {"rise": plane(0.001 * offset, scale, slews, loads),
+                         "fall": plane(0.001 * offset + 0.0005, scale, slews, loads)}
+              for offset, variable in ((1, "A"), (2, "B"))}
+    capacitance = {"A": 0.0012 * scale, "A_N": 0.0013 * scale,
+                   "B": 0.0021 * scale, "B_N": 0.0022 * scale}
+    leakage = [("A&!A_N&B&!B_N", 10e-12 * scale), ("!A&A_N&!B&B_N", 30e-12 * scale)]
+    return CellTables(CELL, "", 1.2, slews, loads, arcs, energy, capacitance, leakage)
+
+
+def write_inputs(folder, slews=SLEWS, loads=LOADS):
+    lib_dir, gds_dir = folder / "lib", folder / "cells"
+    lib_dir.mkdir()
+    gds_dir.mkdir()
+    for name, (corner, scale) in CORNERS.items():
+        view = CellView(liberty(scale, slews, loads), 12.9, ("A", "B"), frozenset({1, 2}), 0.6,
+                        loads[-1])
+        text = library_text(corner, [view], "test_datasheet")
+        (lib_dir / f"ebpass_{name}.lib").write_text(text)
+
+    gds = gdstk.Library()
+    cell = gds.new_cell(CELL)
+    cell.add(gdstk.rectangle((0, 0), (3.84, 3.36), layer=189, datatype=4),
+             gdstk.rectangle((0, -0.13), (3.84, 0.13), layer=8),
+             gdstk.rectangle((0.2, 0.5), (0.33, 2.8), layer=5),
+             gdstk.rectangle((0.1, 0.3), (1.0, 1.1), layer=1),
+             gdstk.Label("A", (0.25, 1.0), layer=8, texttype=25))
+    gds.write_gds(str(gds_dir / f"{CELL}.gds"))
+    (gds_dir / f"{CELL}.lef").write_text(LEF)
+
+    kit = folder / "kit.lib"
+    kit.write_text(KIT)
+    return lib_dir, gds_dir, kit
+
+
+@pytest.fixture
+def inputs(tmp_path):
+    return write_inputs(tmp_path)
+
+
+def generate(folder, inputs, capsys):
+    lib_dir, gds_dir, kit = inputs
+    out = folder / "out"
+    status = datasheet.main(["--lib-dir", str(lib_dir), "--gds-dir", str(gds_dir),
+                             "--out", str(out), "--kit-lib", str(kit), "--cells", CELL])
+    captured = capsys.readouterr()
+    return status, out, captured
+
+
+def refused(status, out, captured):
+    assert status == 2
+    lines = captured.err.strip().splitlines()
+    assert len(lines) == 1 and lines[0].startswith("datasheet: ")
+    assert not (out / f"{CELL}.md").exists() and not (out / f"{CELL}.svg").exists()
+    return lines[0]
+
+
+# ------------------------------------------------------------------------------
+# Page and drawing
+# ------------------------------------------------------------------------------
+
+def test_page(tmp_path, inputs, capsys):
+    status, out, captured = generate(tmp_path, inputs, capsys)
+    assert status == 0, captured.err
+    text = (out / f"{CELL}.md").read_text()
+    lines = text.splitlines()
+    assert lines[0].startswith("<!-- Generated by python3 -m ebpass.views.datasheet --lib-dir ")
+    for number, title in enumerate(("Function", "Pins", "Area", "Timing and energy",
+                                    "Usage rule", "Layout"), 1):
+        assert f"## {number}. {title}" in lines
+
+    # truth table, both rails
+    assert "| 0 | 1 | 1 | 0 |" in lines and "| 1 | 1 | 0 | 1 |" in lines
+
+    # pins at both corners, slow scaled by 2
+    assert "| A_N | input | pass | 1.30 | 2.60 |" in lines
+    assert "| B | input | control | 2.10 | 4.20 |" in lines
+    assert "| Z | output |  |  |  |" in lines
+
+    # area beside the kit's
+    assert "| `dcvspg_xor2` | 3.84 x 3.36 | 12.90 |" in lines
+    assert "| `sg13g2_xor2_1` |  | 15.25 |" in lines
+
+    # A to Z_N is the second arc: 0.02 + 0.0175 + 0.02 ns
+    assert "| A to Z_N | 57.5 | 58.5 | 59.5 | 60.5 | 115.0 | 117.0 | 119.0 | 121.0 |" in lines
+    assert "| B | 39.50 | 40.00 | 79.00 | 80.00 |" in lines
+    assert "| typ_1p20V_25C | 20.0 |" in lines and "| slow_1p08V_125C | 40.0 |" in lines
+    assert "| Z_N | 7.0 | 7.0 |" in lines
+
+    # usage rule of the real module
+    assert all(sentence in text for sentence in usage.describe("dcvspg_xor2"))
+    assert f"![{CELL} layout]({CELL}.svg)" in lines
+
+    svg = (out / f"{CELL}.svg").read_text()
+    first, second = svg.splitlines()[:2]
+    assert first.startswith("<!-- Generated by python3 -m ebpass.views.datasheet")
+    assert second.startswith("<svg ")
+    assert 'class="l5d0"' in svg and ">A</text>" in svg and ' id="0x' not in svg
+
+
+def test_two_runs_identical(tmp_path, inputs, capsys):
+    status, out, _ = generate(tmp_path, inputs, capsys)
+    assert status == 0
+    first = {path.name: path.read_bytes() for path in out.iterdir()}
+    status, out, _ = generate(tmp_path, inputs, capsys)
+    assert status == 0
+    assert {path.name: path.read_bytes() for path in out.iterdir()} == first
+    assert sorted(first) == [f"{CELL}.md", f"{CELL}.svg"]
+
+
+# ------------------------------------------------------------------------------
+# Limits
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("slews, loads, passes", [
+    ((0.015, 0.035), (0.001, 0.004), True),
+    ((0.015, 0.0349), LOADS, False),
+    ((0.0351, 0.075), LOADS, False),
+    (SLEWS, (0.001, 0.0039), False),
+    (SLEWS, (0.0041, 0.007), False),
+])
+def test_point_inside_tables(tmp_path, capsys, slews, loads, passes):
+    status, out, captured = generate(tmp_path, write_inputs(tmp_path, slews, loads), capsys)
+    if passes:
+        assert status == 0, captured.err
+    else:
+        assert "outside the table" in refused(status, out, captured)
+
+
+def test_drawing_size_limit(tmp_path, inputs, capsys, monkeypatch):
+    status, out, _ = generate(tmp_path, inputs, capsys)
+    assert status == 0
+    size = (out / f"{CELL}.svg").stat().st_size
+    monkeypatch.setattr(datasheet, "SVG_LIMIT", size)
+    status, out, _ = generate(tmp_path / "again", inputs, capsys)
+    assert status == 0
+    monkeypatch.setattr(datasheet, "SVG_LIMIT", size - 1)
+    status, out, captured = generate(tmp_path / "over", inputs, capsys)
+    assert "over the limit" in refused(status, out, captured)
+
+
+# ------------------------------------------------------------------------------
+# Refused inputs
+# ------------------------------------------------------------------------------
+
+def test_garbled_liberty(tmp_path, inputs, capsys):
+    path = inputs[0] / "ebpass_slow_1p08V_125C.lib"
+    path.write_text(path.read_text()[:4000] + " ;; { \n")
+    refused(*generate(tmp_path, inputs, capsys))
+
+
+def test_wrong_time_unit(tmp_path, inputs, capsys):
+    path = inputs[0] / "ebpass_typ_1p20V_25C.lib"
+    path.write_text(path.read_text().replace('time_unit : "1ns"', 'time_unit : "1ps"'))
+    assert "time_unit" in refused(*generate(tmp_path, inputs, capsys))
+
+
+def test_missing_liberty(tmp_path, inputs, capsys):
+    (inputs[0] / "ebpass_typ_1p20V_25C.lib").unlink()
+    assert "cannot read" in refused(*generate(tmp_path, inputs, capsys))
+
+
+def test_cell_missing_from_liberty(tmp_path, inputs, capsys):
+    path = inputs[0] / "ebpass_typ_1p20V_25C.lib"
+    path.write_text(path.read_text().replace(f"cell ({CELL})", "cell (other_cell)"))
+    assert "0 cell groups" in refused(*generate(tmp_path, inputs, capsys))
+
+
+def test_arc_missing_from_liberty(tmp_path, inputs, capsys):
+    path = inputs[0] / "ebpass_slow_1p08V_125C.lib"
+    path.write_text(path.read_text().replace('related_pin : "B";', 'related_pin : "C";', 1))
+    refused(*generate(tmp_path, inputs, capsys))
+
+
+def test_missing_gds(tmp_path, inputs, capsys):
+    (inputs[1] / f"{CELL}.gds").unlink()
+    assert "no GDS" in refused(*generate(tmp_path, inputs, capsys))
+
+
+def test_missing_lef(tmp_path, inputs, capsys):
+    (inputs[1] / f"{CELL}.lef").unlink()
+    refused(*generate(tmp_path, inputs, capsys))
+
+
+def test_gds_without_the_cell(tmp_path, inputs, capsys):
+    gds = gdstk.Library()
+    gds.new_cell("other_cell").add(gdstk.rectangle((0, 0), (1, 1), layer=8))
+    gds.write_gds(str(inputs[1] / f"{CELL}.gds"))
+    assert "0 structures" in refused(*generate(tmp_path, inputs, capsys))
+
+
+def test_missing_kit_cell(tmp_path, inputs, capsys):
+    inputs[2].write_text(KIT.replace("sg13g2_xor2_1", "sg13g2_xnor2_1"))
+    assert "sg13g2_xor2_1" in refused(*generate(tmp_path, inputs, capsys))
+
+
+def test_unknown_cell(tmp_path, inputs, capsys):
+    lib_dir, gds_dir, kit = inputs
+    status = datasheet.main(["--lib-dir", str(lib_dir), "--gds-dir", str(gds_dir),
+                             "--out", str(tmp_path / "out"), "--kit-lib", str(kit),
+                             "--cells", "dcvspg_xor3"])
+    assert status == 2 and "unknown cell" in capsys.readouterr().err
+
+
+def test_usage_module_missing(tmp_path, inputs, capsys, monkeypatch):
+    monkeypatch.setitem(sys.modules, "ebpass.char.usage", None)
+    assert "no usage rule" in refused(*generate(tmp_path, inputs, capsys))
+
+
+def test_usage_rule_raises(tmp_path, inputs, capsys, monkeypatch):
+    def describe(cell):
+        raise ValueError(f"no rule for {cell}")
+
+    monkeypatch.setitem(sys.modules, "ebpass.char.usage",
+                        types.SimpleNamespace(describe=describe))
+    assert "no rule for dcvspg_xor2" in refused(*generate(tmp_path, inputs, capsys))

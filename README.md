@@ -52,7 +52,8 @@ exit status 1. The method and the recomputed examples of the Radhakrishnan paper
 described in *ebpass row template*, and the full-adder pair, the pin roles and drive 2 in
 *ebpass full-adder pair and drive 2*. The DC full-swing bench and its hand comparison are
 described in *ebpass full-swing bench*, the logic-unit slice in *ebpass logic-unit slice
-dpl_lu*, and the characterisation in *ebpass characterisation*.
+dpl_lu*, the characterisation in *ebpass characterisation*, the rules under which its tables
+hold in *ebpass usage rules*, and the datasheets of the cells in doc/cells.
 
 ## 3. Set-up
 

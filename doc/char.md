@@ -56,8 +56,9 @@ edge that gives that output edge, and its slew is the slew of that same event. A
 side states give both output edges is `non_unate`. The arcs are written from the true rail of
 each pair only, because the complement switches with it. `internal_power` sits on pin Z and holds
 the whole event, because Z and Z_N always switch together. Energy is the mean over the events
-that give the output edge. `max_capacitance` is the last load index and `max_transition` of
-every pin is the last slew index, 600 ps.
+that give the output edge. `max_transition` of every pin is the last slew index, 600 ps, and
+`max_capacitance` of both outputs is the largest load at which every transition table of the
+cell, at the fastest input, stays within it (the last load index where none reaches it).
 
 ## 4. Verilog delays
 
@@ -68,12 +69,20 @@ check reports it.
 
 ## 5. Runs
 
-The library was characterised with `make char` at commit d98c3fc on an 8-core machine. The run
-took 9414 transient runs and 35.3 core-minutes of ngspice (8 min 46 s of wall time, with other
-simulations running beside it). `dpl_lu`, whose 16 side states give 1152 runs a corner, sets the
-wall time. `signoff run --only liberty,arcs` on that Liberty passed 616 of 616 arc items at both
-corners (delay, slew, pin capacitance, leakage and energy) and every liberty item but the specify
-blocks, which the Verilog models got in the same commit.
+The library was characterised with `make char` at commit d98c3fc on an 8-core machine, with
+other simulations running beside it. The run took 9414 transient runs and 35.3 core-minutes of
+ngspice (8 min 46 s of wall time). `dpl_lu`, whose 16 side states give 1152 runs a corner, sets
+the wall time. In a clean-clone run of `.ci/run` at commit 4c1eded the same characterisation took
+26.8 core-minutes, and the Liberty it wrote equalled the committed one in signoff's rebuilt check.
+The load limit of section 3 was added after that run, and the committed Liberty was written again
+from the same run logs by the same code, which changed only the max_capacitance of `dpl_lu` at
+the slow corner (33.1 fF).
+
+`signoff run --only liberty,arcs` on that Liberty passed 107 of 107 liberty items and 616 of 616
+arc items at both corners (delay, slew, pin capacitance, leakage and energy). The rules under
+which the tables hold in use, and the review bench that measures them, are given in *ebpass usage
+rules*, and two figures are compared with hand calculations in *ebpass second opinion on energy
+and slew*.
 
 ## 6. Not characterised
 
