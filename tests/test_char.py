@@ -611,3 +611,11 @@ def test_max_load_takes_the_least_in_both_orders():
 def test_max_load_past_transition_at_least_load_fails():
     with pytest.raises(TableError):
         max_load(limit_tables([(0.61, 0.7, 0.8)]), 0.6)
+
+
+def test_corner_by_name():
+    from ebpass.char.plan import corner
+
+    assert corner("typ_1p20V_25C").vdd == pytest.approx(1.2)
+    with pytest.raises(PlanError):
+        corner("nokit_corner")

@@ -16,7 +16,8 @@ from common import (RUNS, TOLERANCE_NS, TOLERANCE_PCT, StudyError, excess,  # no
 
 from ebpass.char.deck import MAX_STEP, OPTIONS, STEP, models_path, number  # noqa: E402
 from ebpass.char.plan import (LOADS_BUFFER, LOADS_DIRECT, OUTPUTS, SLEW_HIGH,  # noqa: E402
-                              SLEW_LOW, buffered, plan, read_corners)
+                              SLEW_LOW, PlanError, buffered, plan)
+from ebpass.char.plan import corner as plan_corner  # noqa: E402
 from ebpass.passnet import CELLS  # noqa: E402
 from ebpass.passnet.cells import CONTROL, PASS  # noqa: E402
 from ebpass.views.liberty import LibertyError, interpolate, table  # noqa: E402
@@ -569,10 +570,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        corners = read_corners()
-        if arguments.corner not in corners:
-            raise StudyError(f"unknown corner {arguments.corner}")
-        corner = corners[arguments.corner]
+        corner = plan_corner(arguments.corner)
         cells = arguments.cells.split(",")
         drivers = arguments.drivers.split(",")
         for cell in cells:
@@ -595,7 +593,7 @@ def main(argv=None):
         for key, _, _ in jobs:
             found, references, values = results[key]
             rows += compare(*key, found, references, values, libraries)
-    except (StudyError, ValueError) as error:
+    except (StudyError, PlanError, ValueError) as error:
         print(f"drivers: {error}", file=sys.stderr)
         return 2
     lines = summary_lines(rows, drivers, KINDS)

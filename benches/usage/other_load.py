@@ -13,8 +13,9 @@ from common import (RUNS, StudyError, excess, run_all, run_folder, simulate,  # 
                     within, write_record)
 
 from ebpass.char import deck, tables  # noqa: E402
-from ebpass.char.plan import (LOADS_BUFFER, LOADS_DIRECT, OUTPUTS, buffered, plan,  # noqa: E402
-                              read_corners)
+from ebpass.char.plan import (LOADS_BUFFER, LOADS_DIRECT, OUTPUTS, PlanError, buffered,  # noqa: E402
+                              plan)
+from ebpass.char.plan import corner as plan_corner  # noqa: E402
 from ebpass.char.tables import output_edge  # noqa: E402
 
 DIRECT    = ("dcvspg_xor2", "dcvspg_mux2", "dcvspg_fa_sum", "dcvspg_fa_carry")
@@ -249,10 +250,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        corners = read_corners()
-        if arguments.corner not in corners:
-            raise StudyError(f"unknown corner {arguments.corner}")
-        corner = corners[arguments.corner]
+        corner = plan_corner(arguments.corner)
         cells = arguments.cells.split(",")
         slews = tuple(float(value) for value in arguments.slews.split(","))
         jobs = []
@@ -275,7 +273,7 @@ def main(argv=None):
             record, _, _ = record_lines(cell, rows, loads)
             lines += record + table_lines(cell, rows, loads) + slew_lines(cell, rows, slews)
             lines += table_lines(cell, rows, loads, arguments.slew_limit)
-    except (StudyError, ValueError) as error:
+    except (StudyError, PlanError, ValueError) as error:
         print(f"other_load: {error}", file=sys.stderr)
         return 2
     print("\n".join(lines))

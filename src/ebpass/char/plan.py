@@ -61,6 +61,13 @@ def read_corners(path=LIMITS):
     return corners
 
 
+def corner(name, path=LIMITS):
+    corners = read_corners(path)
+    if name not in corners:
+        raise PlanError(f"unknown corner {name}; known: {', '.join(corners)}")
+    return corners[name]
+
+
 def base_name(cell):
     return cell.removesuffix("_x2")
 

@@ -12,7 +12,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ebpass.char.deck import DeckError, models_path
-from ebpass.char.plan import SLEW_HIGH, SLEW_LOW, SLEWS, PlanError, plan, read_corners
+from ebpass.char.plan import SLEW_HIGH, SLEW_LOW, SLEWS, PlanError, plan
+from ebpass.char.plan import corner as plan_corner
 from ebpass.char.run import CharError, ngspice_environment
 from ebpass.views.liberty import LibertyError, interpolate, read, table, templates_of
 
@@ -677,10 +678,7 @@ def main(argv=None):
     parser.add_argument("--runs", default="build/second")
     arguments = parser.parse_args(argv)
     try:
-        corners = read_corners()
-        if arguments.corner not in corners:
-            raise SecondError(f"unknown corner {arguments.corner}")
-        corner = corners[arguments.corner]
+        corner = plan_corner(arguments.corner)
         library = load_library(arguments.liberty)
         failed = 0
         for kind, cell, output in CHECKS:
