@@ -5,6 +5,7 @@
 import hashlib
 import os
 import shutil
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -101,6 +102,12 @@ def simulate(deck_path, folder):
 
 def fingerprint(path):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()[:16]
+
+
+def command_line(script, argv):
+    """The command that made a record, as run from the project root."""
+    return f"PYTHONPATH=src python3 benches/usage/{script} " + " ".join(
+        argv if argv is not None else sys.argv[1:])
 
 
 def write_record(name, command, lines, inputs=()):

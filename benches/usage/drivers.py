@@ -10,7 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from common import (RUNS, TOLERANCE_NS, TOLERANCE_PCT, StudyError, excess,  # noqa: E402
+from common import (RUNS, command_line, TOLERANCE_NS, TOLERANCE_PCT, StudyError, excess,  # noqa: E402
                     kit_library, kit_netlist, own_library, read_library, run_all, run_folder,
                     simulate, within, write_record)
 
@@ -85,35 +85,30 @@ def study_loads(cell):
 # Deck
 # ------------------------------------------------------------------------------
 
+def driver_lines(driver, driver_state, pin_node, complement_node, tag):
+    """A kit cell on each rail, or one own cell driving both rails."""
+    if driver.startswith("sg13g2_"):
+        return [f"xdt_{tag} {pin_node} in vdd vss {driver}",
+                f"xdc_{tag} {complement_node} in_n vdd vss {driver}"]
+    level = {"1": "vdd", "0": "vss"}
+    held = dict(driver_state.side)
+    switched = OWN_DRIVERS[driver]
+    nodes = []
+    for port in plan(driver).ports:
+        nodes.append({switched: "in", switched + "_N": "in_n", "Z": pin_node,
+                      "Z_N": complement_node, "VDD": "vdd", "VSS": "vss"}.get(port)
+                     or level[str(held[port])])
+    return [f"xd_{tag} {' '.join(nodes)} {driver}"]
+
+
 def instance_lines(cell, variable, driver, driver_state, cell_state, load, tag):
     """Driver pair, cell under test and loads of one instance, nodes suffixed by tag."""
     cell_plan = plan(cell)
     level = {"1": "vdd", "0": "vss"}
-    lines = []
     pin_node = f"p_{tag}"
     complement_node = f"pn_{tag}"
 
-    if driver.startswith("sg13g2_"):
-        lines += [f"xdt_{tag} {pin_node} in vdd vss {driver}",
-                  f"xdc_{tag} {complement_node} in_n vdd vss {driver}"]
-    else:
-        held = dict(driver_state.side)
-        switched = OWN_DRIVERS[driver]
-        nodes = []
-        for port in plan(driver).ports:
-            if port == switched:
-                nodes.append("in")
-            elif port == switched + "_N":
-                nodes.append("in_n")
-            elif port == "Z":
-                nodes.append(pin_node)
-            elif port == "Z_N":
-                nodes.append(complement_node)
-            elif port in ("VDD", "VSS"):
-                nodes.append(port.lower())
-            else:
-                nodes.append(level[str(held[port])])
-        lines.append(f"xd_{tag} {' '.join(nodes)} {driver}")
+    lines = driver_lines(driver, driver_state, pin_node, complement_node, tag)
     lines += [f"cw_{tag} {pin_node} 0 {number(WIRE * 1e-12)}",
               f"cwn_{tag} {complement_node} 0 {number(WIRE * 1e-12)}"]
 
@@ -141,19 +136,7 @@ def instance_lines(cell, variable, driver, driver_state, cell_state, load, tag):
 def reference_lines(cell, variable, driver, driver_state, capacitances, tag):
     """The driver alone into its Liberty load, as static timing sees it."""
     pin_node, complement_node = f"p_{tag}", f"pn_{tag}"
-    level = {"1": "vdd", "0": "vss"}
-    if driver.startswith("sg13g2_"):
-        lines = [f"xdt_{tag} {pin_node} in vdd vss {driver}",
-                 f"xdc_{tag} {complement_node} in_n vdd vss {driver}"]
-    else:
-        held = dict(driver_state.side)
-        switched = OWN_DRIVERS[driver]
-        nodes = []
-        for port in plan(driver).ports:
-            nodes.append({switched: "in", switched + "_N": "in_n", "Z": pin_node,
-                          "Z_N": complement_node, "VDD": "vdd", "VSS": "vss"}.get(port)
-                         or level[str(held[port])])
-        lines = [f"xd_{tag} {' '.join(nodes)} {driver}"]
+    lines = driver_lines(driver, driver_state, pin_node, complement_node, tag)
     lines += [f"cr_{tag} {pin_node} 0 {number((capacitances[0] + WIRE) * 1e-12)}",
               f"crn_{tag} {complement_node} 0 {number((capacitances[1] + WIRE) * 1e-12)}"]
     return lines
@@ -601,8 +584,7 @@ def main(argv=None):
     detail = RUNS / "drivers" / corner.name / f"detail_{arguments.inputs}.txt"
     detail.write_text("\n".join(detail_lines(rows)) + "\n")
     if arguments.record:
-        command = "PYTHONPATH=src python3 benches/usage/drivers.py " + " ".join(
-            argv if argv is not None else sys.argv[1:])
+        command = command_line("drivers.py", argv)
         netlists = sorted({(NETLISTS / f"{name}.spice").resolve() for row in rows
                            for name in (row["cell"], row["driver"])
                            if not name.startswith("sg13g2_")})

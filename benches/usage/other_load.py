@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from common import (RUNS, StudyError, excess, run_all, run_folder, simulate,  # noqa: E402
+from common import (RUNS, command_line, StudyError, excess, run_all, run_folder, simulate,  # noqa: E402
                     within, write_record)
 
 from ebpass.char import deck, tables  # noqa: E402
@@ -278,8 +278,7 @@ def main(argv=None):
         return 2
     print("\n".join(lines))
     if arguments.record:
-        command = "PYTHONPATH=src python3 benches/usage/other_load.py " + " ".join(
-            argv if argv is not None else sys.argv[1:])
+        command = command_line("other_load.py", argv)
         write_record(arguments.record, command, lines,
                      [(NETLISTS / f"{cell}.spice").resolve() for cell in cells])
     return 0

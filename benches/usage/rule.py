@@ -11,7 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from common import RECORDS, StudyError, write_record  # noqa: E402
+from common import RECORDS, StudyError, command_line, write_record  # noqa: E402
 
 CORNERS   = ("typ_1p20V_25C", "slow_1p08V_125C")
 KINDS     = ("matched", "matched_both", "liberty", "liberty_both")
@@ -210,8 +210,7 @@ def main(argv=None):
         return 2
     print("\n".join(lines))
     if arguments.record:
-        command = "PYTHONPATH=src python3 benches/usage/rule.py " + " ".join(
-            argv if argv is not None else sys.argv[1:])
+        command = command_line("rule.py", argv)
         names = ["usage_strength_typ_1p20V_25C.txt"] + [
             f"usage_{kind}_{corner}.txt" for kind in ("drivers", "other_load")
             for corner in CORNERS]

@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from common import (StudyError, kit_library, own_library, read_library,  # noqa: E402
+from common import (StudyError, command_line, kit_library, own_library, read_library,  # noqa: E402
                     write_record)
 from drivers import KIT_DRIVERS, OWN_DRIVERS, look, timing_tables  # noqa: E402
 
@@ -48,8 +48,7 @@ def main(argv=None):
         return 2
     print("\n".join(lines))
     if arguments.record:
-        command = "PYTHONPATH=src python3 benches/usage/strength.py " + " ".join(
-            argv if argv is not None else sys.argv[1:])
+        command = command_line("strength.py", argv)
         write_record(arguments.record, command, lines,
                      [kit_library(arguments.corner), own_library(arguments.corner)])
     return 0
