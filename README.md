@@ -39,10 +39,21 @@ first and searches only when that placement no longer routes, which takes up to 
 for a full-adder cell; `make hints` renews the file. `ebpass macro` is not built yet. The make
 targets of this stage are `cells`, `drc`, `lvs`, `char`, `views` (copies the built Liberty, LEF
 and Verilog into `lib/`, `lef/` and `verilog/`), `datasheets`, `hints`, `synth-speed` (run times of synth on fixed-seed random tables),
-`swing-deck` (the deck of the DC full-swing bench, from `[library] cells`) and `test`, and
+`swing-deck` (the deck of the DC full-swing bench, from `[library] cells`), `sim`, `reference`,
+`sweep`, `second-opinion`, `signoff-reference` and `test`, and
 `block` comes with the macro. An unknown cell or drive, a bad
 truth table, a garbled hints file, or an output folder that cannot be written, gives one line
 on stderr and exit status 2, and nothing is left half-written.
+
+The lu8 slice is described once in RTL (rtl/lu8.v), which is also the reference design, and
+rtl/lu8_dual.v wraps it with the complement ports of the dual-rail macro. `make sim` runs the
+self-checking testbench tb/lu8_tb.v on both under Icarus. `make reference` maps the RTL onto
+`sg13g2_stdcell` with OpenROAD-flow-scripts at a delay-driven and an area-driven setting and
+writes their area, worst delay and energy per operation, and `signoff run signoff/lu8_ref.toml`
+signs off the delay-driven layout. `make sweep` repeats the searches behind both settings, and
+`make second-opinion` re-times the worst path and the workload energy with ngspice; neither is
+part of `make test`. The figures, their second opinions and the per-stage delay budget are in
+*ebpass comparison with the kit*.
 
 `ebpass synth` takes up to 8 variables, the first being the most significant bit of the minterm
 number. The minimal search stops after `--node-limit` nodes (100000 by default) and then prints
@@ -66,8 +77,8 @@ and every test and sign-off run is started with
 
     make test
 
-Sign-off is the `signoff` command. Only a last line of `SIGNOFF PASS` means the library is signed
-off. `SIGNOFF OPEN` means that every failure is a row of the pending list `signoff/pending`,
+Sign-off is the `signoff` command. Only a last line of `SIGNOFF PASS` means the library or a
+design is signed off. `SIGNOFF OPEN` means that every failure is a row of the pending list `signoff/pending`,
 which also holds the cells, figures and faults of the specification that are not built yet. CI
 prints the library's figures and every open item of that list on every run.
 
@@ -84,7 +95,9 @@ The project needs the tools below.
 | ngspice | characterisation and benches |
 | Icarus Verilog | testbenches of the Verilog models and lu8 |
 | Yosys | synthesis of the reference slice |
-| OpenROAD | placement and routing of lu8 and the routed block |
+| OpenROAD and OpenROAD-flow-scripts (`$FLOW_HOME`) | placement and routing of the reference, lu8 and the routed block |
+| OpenSTA (`sta`) | worst delay and power of the reference |
+| Verilator | the testbench and gate-level runs inside `signoff` |
 | Python 3.11 with gdstk and pytest | the `ebpass` package and its tests |
 
 The PDK is read from `$PDK_ROOT/ihp-sg13g2`.
