@@ -116,7 +116,27 @@ Each kind of figure is compared once with an independent calculation, with the b
 | Worst delay | ngspice on the kit's transistor netlists of the cells, each net loaded by its extracted capacitance, the path sensitised by input vectors found by a zero-delay evaluation | ratio 0.7 to 1.4 |
 | Energy per operation | ngspice over the first workload vectors, against OpenSTA power from a zero-delay dump of the same vectors | ratio 0.7 to 1.4 |
 
-SECOND_OPINION_RESULTS
+The results on the delay-driven layout are listed below. The area comparison is part of
+`make reference` (build/reference/SETTING/figures.json), and the ngspice runs were written by
+`make second-opinion` into benches/records/reference_second.txt.
+
+| Figure | Corner | Figure of section 3 | Second opinion | Ratio |
+|--------|--------|---------------------|----------------|-------|
+| Cell area, delay-driven (um2) | | 2110.07 | 2110.15 | 1.000 |
+| Cell area, area-driven (um2) | | 1152.14 | 1152.14 | 1.000 |
+| Worst delay, b[4] rise to y[6] fall (ns) | typ_1p20V_25C | 1.1608 | 1.1617 | 1.001 |
+| Worst delay, b[4] rise to y[6] fall (ns) | slow_1p08V_125C | 1.8339 | 1.8448 | 1.006 |
+| Energy of 10 workload vectors (pJ) | typ_1p20V_25C | 10.879 | 13.025 | 1.197 |
+| Energy of 10 workload vectors (pJ) | slow_1p08V_125C | 8.515 | 10.247 | 1.203 |
+
+In the delay runs each input is driven by a powered `sg13g2_buf_4` fed by a 10 ps ramp, every net
+carries its extracted capacitance as one lumped capacitor, and each output carries another 5 fF.
+The path was sensitised by the first vector of a search over every side input (sub, m, ci and a
+set, b[4] switching), and the figure is the largest of three such vectors. The energy runs cover
+10 vectors, because 50 would take about 20 minutes of ngspice a corner. ngspice counts glitches,
+which the zero-delay activity of OpenSTA leaves out, and the 20 % difference has not been split
+further. The energy figures of section 3 may therefore be about a fifth low. A factor of 2 in
+either figure would fail the bound.
 
 ## 5. Per-stage budget
 
