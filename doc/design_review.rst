@@ -127,7 +127,9 @@ given in the table below.
      - ``rtl/lu8.v`` is single-rail and is the reference RTL, and the first macro is modelled
        through a dual-rail wrapper. Its complement inputs are made by real inverters that are
        counted (case 3 of section 3).
-     - Comparison report, added in stage 7.
+     - The reference side is measured in *ebpass comparison with the kit* (single-rail RTL,
+       every input driven by ``sg13g2_buf_4``). The counted inverters of the macro stand as the
+       pending row ``review:input_drive``.
    * - R9
      - The reference flow maps the adder to a Kogge-Stone structure of about 7 gate levels,
        against 10 DCVSPG stages on lu8's worst path.
@@ -135,7 +137,10 @@ given in the table below.
      - The reference is run and ``dcvspg_fa_carry`` characterised before lu8 is routed, which
        gives a per-stage budget. lu8 falls back to carry select on ``dcvspg_mux2`` if a stage
        misses it.
-     - Reference run (stage 5) and comparison run (stage 7).
+     - ``make reference`` and ``signoff run signoff/lu8_ref.toml``. The per-stage budget in
+       *ebpass comparison with the kit*, section 5, is 116.1 ps at the typical corner and
+       183.4 ps at the slow corner, which the drive-2 carry misses. The carry-path study is the
+       pending row ``review:carry_path_study``.
    * - R10
      - The contacted gate pitch of 0.51 um leaves no room for a Metal1 wire across a contacted
        diffusion band, so the full adder and dpl_lu cannot be wired on Metal1 alone.

@@ -18,7 +18,7 @@ NETLIST  = CASES / "pair.v"
 SPEF     = CASES / "pair.spef"
 BENCH    = CASES / "pair_tb.v"
 SDC      = ROOT / "flow" / "reference" / "lu8.sdc"
-PROBE    = ROOT / "build" / "probe" / "delay" / "results" / "ihp-sg13g2" / "lu8" / "base"
+RUN      = ROOT / "build" / "reference" / "delay" / "results" / "ihp-sg13g2" / "lu8" / "base"
 TYPICAL  = "typ_1p20V_25C"
 VDD      = 1.2
 SAMPLES  = 16
@@ -415,9 +415,9 @@ def test_missing_netlist_fails_in_energy(tmp_path):
 # Command line
 # ------------------------------------------------------------------------------
 
-def test_figures_of_the_probe_run(tmp_path, capsys):
+def test_figures_of_the_delay_driven_run(tmp_path, capsys):
     out = tmp_path / "figures.json"
-    assert figures.main(["--run", str(PROBE), "--out", str(out)]) == 0
+    assert figures.main(["--run", str(RUN), "--out", str(out)]) == 0
     record = json.loads(out.read_text())
 
     for corner in sta.CORNERS:

@@ -10,6 +10,7 @@ from pathlib import Path
 import pytest
 
 from ebpass.compare import budget, sweep
+from ebpass.compare import netlist as verilog
 from ebpass.compare.budget import BudgetError
 from ebpass.compare.sweep import Point, SweepError
 
@@ -242,3 +243,41 @@ def test_budget_lines_of_the_library():
 def test_budget_lines_garbled(figures):
     with pytest.raises(BudgetError):
         budget.budget_lines(figures)
+
+
+# ------------------------------------------------------------------------------
+# Flat netlist reader
+# ------------------------------------------------------------------------------
+
+NAND = """module top (a, b, y);
+ input a;
+ input b;
+ output y;
+ sg13g2_nand2_1 gate (.A(a), .B(b), .Y(y));
+endmodule
+"""
+
+
+def test_netlist_one_port_a_line():
+    design = verilog.parse(NAND)
+    assert (design.inputs, design.outputs) == (["a", "b"], ["y"])
+    assert design.instances[0].pins == {"A": "a", "B": "b", "Y": "y"}
+
+
+@pytest.mark.parametrize("text", [NAND.replace("endmodule", ""), NAND.replace(".B(b),", ".B(b) b,"),
+                                  NAND + NAND, NAND.replace(" inout", "").replace("input b;", "inout b;")])
+def test_netlist_garbled(text):
+    with pytest.raises(verilog.NetlistError):
+        verilog.parse(text)
+
+
+# OpenROAD writes one declaration a line, so these forms were never needed; the reader
+# stops on them rather than misreading them
+@pytest.mark.xfail(strict=True, reason="listed miss: two declarations on one line are not read")
+def test_netlist_two_declarations_a_line():
+    assert verilog.parse(NAND.replace(" input a;\n input b;", " input a; input b;")).inputs == ["a", "b"]
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: a list of names in one declaration is not read")
+def test_netlist_name_list():
+    assert verilog.parse(NAND.replace(" input a;\n input b;", " input a, b;")).inputs == ["a", "b"]
