@@ -161,8 +161,9 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v -E '^\s*(#|$$)' signoff/pending
 
-test: cells char build/doc/cells sim pending
-	$(MAKE) -j 2 reference
+# the testbench runs beside the two reference flows
+test: cells char build/doc/cells pending
+	$(MAKE) -j 3 sim reference
 	$(EBPASS) check
 	PYTHONPATH=src $(PYTHON) -m pytest -q tests
 	$(SIGNOFF) run $(CONFIG)

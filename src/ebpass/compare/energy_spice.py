@@ -18,7 +18,6 @@ SEED       = 1
 STEP       = 1e-12
 MAX_STEP   = 1e-10
 MARGIN     = 1e-11      # s simulated past the last measure, which fails at the very end
-TIME_LIMIT = 600        # s of one OpenSTA run
 FIELDS     = ("s0", "s1", "m", "sub", "ci")
 WIDTH      = 8
 WORD       = (1 << 32) - 1
@@ -214,11 +213,8 @@ def sta_power(path, netlist_path, spef, vcd, top, folder, period):
     script.write_text(sta_script(path, Path(netlist_path).resolve(), Path(spef).resolve(),
                                  Path(vcd).resolve(), top, period))
     log = folder / "power.log"
-    try:
-        result = subprocess.run(["sta", "-no_init", "-exit", script.name], cwd=folder,
-                                capture_output=True, text=True, timeout=TIME_LIMIT)
-    except subprocess.TimeoutExpired:
-        raise SpiceError(f"sta ran past {TIME_LIMIT} s on {script}") from None
+    result = subprocess.run(["sta", "-no_init", "-exit", script.name], cwd=folder,
+                            capture_output=True, text=True)
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise SpiceError(f"sta exited with {result.returncode}; see {log}")

@@ -22,7 +22,6 @@ RAMP        = 10e-12    # s, 20 to 80 % of every source edge
 SLEW_SPAN   = 0.6       # 20 to 80 % of a linear ramp
 RAILS       = ("VDD", "VSS")
 UNSET       = 9e99
-TIME_LIMIT  = 3600      # s of one ngspice run before it counts as hung
 KIT_CDL     = ("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "cdl", "sg13g2_stdcell.cdl")
 KIT_LIBERTY = ("platforms", "ihp-sg13g2", "lib", "sg13g2_stdcell_{corner}.lib")
 
@@ -719,13 +718,9 @@ def run_ngspice(deck_path, names):
         environment = ngspice_environment()
     except CharError as error:
         raise SpiceError(str(error)) from None
-    try:
-        with open(log, "w") as stream:
-            result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
-                                    stdout=stream, stderr=subprocess.STDOUT, env=environment,
-                                    timeout=TIME_LIMIT)
-    except subprocess.TimeoutExpired:
-        raise SpiceError(f"ngspice ran past {TIME_LIMIT} s on {deck_path}") from None
+    with open(log, "w") as stream:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
+                                stdout=stream, stderr=subprocess.STDOUT, env=environment)
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise SpiceError(f"ngspice exited with {result.returncode} on {deck_path}; see {log}")

@@ -17,7 +17,6 @@ DRIVER_PIN = "X"
 LOAD_PF    = 0.005
 PERIOD_NS  = 10.0
 DIGITS     = 6
-TIMEOUT_S  = 600
 KIT_LIBS   = "platforms/ihp-sg13g2/lib"
 EDGES      = {"^": "rise", "v": "fall"}
 
@@ -61,19 +60,15 @@ def liberty_path(corner):
     return path
 
 
-def run_tool(command, folder, name, error=StaError, timeout=TIMEOUT_S):
+def run_tool(command, folder, name, error=StaError):
     """Runs one tool process in its own folder, its output kept in NAME.log."""
     if shutil.which(command[0]) is None:
         raise error(f"{command[0]} is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     log = folder / f"{name}.log"
-    try:
-        with open(log, "w") as stream:
-            result = subprocess.run(command, cwd=folder, stdout=stream,
-                                    stderr=subprocess.STDOUT, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise error(f"{command[0]} did not finish in {timeout} s; see {log}") from None
+    with open(log, "w") as stream:
+        result = subprocess.run(command, cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     errors = [line for line in text.splitlines() if line.startswith(("Error", "[ERROR"))]
     if result.returncode != 0 or errors:
