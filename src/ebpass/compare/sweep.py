@@ -5,6 +5,7 @@
 import argparse
 import json
 import os
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -119,8 +120,10 @@ CHOOSE = {"delay": shortest_closing, "area": least_core}
 
 def run_point(setting, value, base, cores, reuse=False):
     work = base / folder_name(setting, value)
-    work.mkdir(parents=True, exist_ok=True)
     if not (reuse and (work / RESULTS / "6_final.gds").is_file()):
+        # a fresh folder, so that no result of an earlier setting is taken as up to date
+        shutil.rmtree(work, ignore_errors=True)
+        work.mkdir(parents=True)
         with open(work / "flow.out", "w") as log:
             flow = subprocess.run(flow_command(setting, value, work, cores), cwd=work, stdout=log,
                                   stderr=subprocess.STDOUT)

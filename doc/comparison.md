@@ -47,9 +47,12 @@ The two settings differ as shown below.
 | Setting | Synthesis | Period (ns) | Core utilisation | Placement density |
 |---------|-----------|-------------|------------------|-------------------|
 | delay | ABC speed script, Kogge-Stone adder map | 2.05 | 40 % | 0.60 |
-| area | ABC area script | 10 | 70 % | 0.82 |
+| area | ABC area script, Kogge-Stone adder map | 10 | 70 % | 0.82 |
 
-The delay-driven period is the shortest of a sweep at which the routed layout closes in sign-off
+Both settings keep the flow's Kogge-Stone map of the adder, which ABC then restructures with the
+whole netlist. A probe of the area sweep without the map (SYNTH_OPERATIONS_ARGS set to -booth,
+which keeps Yosys's own adder) gave 1181.2 um2 of cells and, at 68 %, 1290.0 um2 of core, both
+larger than with it, so the map stays. The delay-driven period is the shortest of a sweep at which the routed layout closes in sign-off
 at the slow corner. Each point ran the whole flow and `signoff run --only slack,routing,placement`,
 which times the extracted layout with 1.12 times the nominal capacitance at the slow corner. The
 sweep below was written by `make sweep` into benches/records/reference_sweep_delay.txt. Slack
