@@ -137,10 +137,10 @@ def simulate(netlist_path, folder, bench=BENCH, plusargs=WORKLOAD):
 # Power
 # ------------------------------------------------------------------------------
 
-def script(netlist, spef, liberty, top, vcd, folder):
+def script(netlist, spef, liberty, top, vcd, folder, scope=SCOPE):
     folder = Path(folder)
     return sta.preamble(netlist, spef, liberty, top, folder) + f"""\
-read_vcd -scope {SCOPE} {{{vcd}}}
+read_vcd -scope {scope} {{{vcd}}}
 report_activity_annotation > {{{folder / "activity.rpt"}}}
 report_power -digits 9 -format json > {{{folder / "power.json"}}}
 """
@@ -150,7 +150,7 @@ ACTIVITY = re.compile(r"^(vcd|unannotated|input|user|constant|propagated|clock|u
                       r"\s+(\d+)$")
 
 
-def check_activity(text):
+def check_activity(text, scope=SCOPE):
     counts = {}
     for line in text.splitlines():
         if not line.strip():
@@ -160,7 +160,7 @@ def check_activity(text):
             raise EnergyError(f"cannot read activity line {line!r}")
         counts[match.group(1)] = int(match.group(2))
     if counts.get("vcd", 0) == 0:
-        raise EnergyError(f"the VCD annotates no pin under scope {SCOPE}")
+        raise EnergyError(f"the VCD annotates no pin under scope {scope}")
     if counts.get("unannotated", 1):
         raise EnergyError(f"pins left without VCD activity: {counts}")
 
@@ -179,7 +179,7 @@ def parse_power(text):
     return power
 
 
-def power(netlist_path, spef_path, liberty, vcd, folder):
+def power(netlist_path, spef_path, liberty, vcd, folder, scope=SCOPE):
     netlist_path = existing(netlist_path, "netlist", EnergyError)
     spef_path = existing(spef_path, "SPEF", EnergyError)
     liberty = existing(liberty, "Liberty", EnergyError)
@@ -195,7 +195,7 @@ def power(netlist_path, spef_path, liberty, vcd, folder):
     for name in names:
         (folder / name).unlink(missing_ok=True)
     tcl = folder / "power.tcl"
-    tcl.write_text(script(netlist_path, spef_path, liberty, top, vcd, folder))
+    tcl.write_text(script(netlist_path, spef_path, liberty, top, vcd, folder, scope))
     run_tool(["sta", "-no_splash", "-threads", "1", "-exit", tcl.name], folder, "sta",
              EnergyError)
     reports = {}
@@ -207,7 +207,7 @@ def power(netlist_path, spef_path, liberty, vcd, folder):
         check_annotation(reports["annotation.rpt"])
     except StaError as error:
         raise EnergyError(str(error)) from None
-    check_activity(reports["activity.rpt"])
+    check_activity(reports["activity.rpt"], scope)
     return parse_power(reports["power.json"])
 
 

@@ -3,12 +3,11 @@
 # ------------------------------------------------------------------------------
 
 import re
-import shutil
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 from ebpass.char.deck import OPTIONS
+from ebpass.compare import energy, sta
 from ebpass.compare.spice import (Comparison, SpiceError, deck_text, echo_lines, evaluate,
                                   hold_lines, measures_control, number, run_ngspice, waves)
 
@@ -21,7 +20,6 @@ MARGIN     = 1e-11      # s simulated past the last measure, which fails at the 
 FIELDS     = ("s0", "s1", "m", "sub", "ci")
 WIDTH      = 8
 WORD       = (1 << 32) - 1
-POWER_LINE = re.compile(r"^\s*Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", re.M)
 
 # trtol at ngspice's default of 7 rather than the characterisation's 0.15: the run takes
 # under half as long and the supply charge moves by under 0.1 %
@@ -187,75 +185,22 @@ def vcd_name(net):
     return net
 
 
-def sta_script(path, netlist_path, spef, vcd, top, period):
-    """report_power wants a clock; a virtual one at the vector period is given, and the VCD
-    sets the activity of every net."""
-    return "\n".join([
-        f"read_liberty {path.liberty}",
-        f"read_verilog {netlist_path}",
-        f"link_design {top}",
-        f"read_spef {spef}",
-        f"set_driving_cell -lib_cell {path.driver} -pin {path.driver_pin} [all_inputs]",
-        f"set_load {path.load_pf} [all_outputs]",
-        f"create_clock -name vclk -period {number(period * 1e9)}",
-        f"read_vcd -scope {top} {vcd}",
-        "report_parasitic_annotation",
-        "report_power -digits 6",
-        "exit", ""])
-
-
-def sta_power(path, netlist_path, spef, vcd, top, folder, period):
-    """Internal, switching, leakage and total power in W from OpenSTA's report_power."""
-    if shutil.which("sta") is None:
-        raise SpiceError("sta is not on PATH")
-    folder = Path(folder)
-    script = folder / "power.tcl"
-    script.write_text(sta_script(path, Path(netlist_path).resolve(), Path(spef).resolve(),
-                                 Path(vcd).resolve(), top, period))
-    log = folder / "power.log"
-    result = subprocess.run(["sta", "-no_init", "-exit", script.name], cwd=folder,
-                            capture_output=True, text=True)
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise SpiceError(f"sta exited with {result.returncode}; see {log}")
-    errors = [line for line in (result.stdout + result.stderr).splitlines()
-              if line.startswith("Error")]
-    if errors:
-        raise SpiceError(f"sta: {errors[0]}; see {log}")
-    for kind in ("unannotated", "partially unannotated"):
-        found = re.search(rf"Found (\d+) {kind} drivers", result.stdout)
-        if not found:
-            raise SpiceError(f"no count of {kind} drivers in the sta log; see {log}")
-        if int(found.group(1)):
-            raise SpiceError(f"{found.group(1)} {kind} drivers in {spef}; see {log}")
-    annotated = re.search(r"Annotated (\d+) pin activities", result.stdout)
-    match = POWER_LINE.search(result.stdout)
-    if not match:
-        raise SpiceError(f"no Total line in the power report; see {log}")
-    try:
-        internal, switching, leakage, total = (float(value) for value in match.groups())
-    except ValueError:
-        raise SpiceError(f"unread Total line {match.group(0).strip()!r}; see {log}") from None
-    return {"internal_w": internal, "switching_w": switching, "leakage_w": leakage,
-            "total_w": total, "annotated_pins": int(annotated.group(1)) if annotated else None}
-
-
 def sta_energy(path, bench, vectors, folder, period=PERIOD):
     """OpenSTA's energy of the vectors: report_power from a zero-delay VCD, times the time."""
+    if (path.driver, path.driver_pin, path.load_pf) != (sta.DRIVER, sta.DRIVER_PIN, sta.LOAD_PF):
+        raise SpiceError(f"the path's ports ({path.driver} {path.driver_pin}, {path.load_pf} pF) "
+                         "are not those of the power run")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vcd = folder / "zero_delay.vcd"
     vcd.write_text(vcd_text(bench.design, vectors, period))
-    power = sta_power(path, path.netlist, path.spef, vcd, bench.design.top, folder, period)
-    netlist = bench.design.netlist
-    pins = sum(1 for instance in netlist.instances for net in instance.pins.values() if net)
-    expected = pins + len(netlist.inputs) + len(netlist.outputs)
-    if power["annotated_pins"] != expected:
-        raise SpiceError(f"OpenSTA annotated {power['annotated_pins']} pin activities from "
-                         f"{vcd}, not the {expected} pins and ports")
+    try:
+        watts = energy.power(path.netlist, path.spef, path.liberty, vcd, folder, scope=bench.design.top)
+    except energy.EnergyError as error:
+        raise SpiceError(str(error)) from None
     time = len(vectors) * period
-    return {**power, "total_j": power["total_w"] * time,
-            "leakage_j": power["leakage_w"] * time}
+    return {**{f"{group}_w": watts[group] for group in energy.GROUPS},
+            "total_j": watts["total"] * time, "leakage_j": watts["leakage"] * time}
 
 
 # ------------------------------------------------------------------------------

@@ -15,6 +15,7 @@ from ebpass.char.deck import OPTIONS, models_path, number
 from ebpass.char.run import CharError, ngspice_environment
 from ebpass.compare.netlist import NetlistError
 from ebpass.compare.netlist import read as read_netlist
+from ebpass.compare.sta import StaError, liberty_path
 
 RATIO_LOW   = 0.7       # ngspice over OpenSTA
 RATIO_HIGH  = 1.4
@@ -23,7 +24,6 @@ SLEW_SPAN   = 0.6       # 20 to 80 % of a linear ramp
 RAILS       = ("VDD", "VSS")
 UNSET       = 9e99
 KIT_CDL     = ("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "cdl", "sg13g2_stdcell.cdl")
-KIT_LIBERTY = ("platforms", "ihp-sg13g2", "lib", "sg13g2_stdcell_{corner}.lib")
 
 NUMBER  = r"[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?"
 MEASURE = re.compile(rf"^M (\S+) ({NUMBER})\s*$", re.M)
@@ -81,14 +81,10 @@ def kit_cdl():
 
 
 def kit_liberty(corner_name):
-    home = os.environ.get("FLOW_HOME")
-    if not home:
-        raise SpiceError("FLOW_HOME is not set")
-    parts = [part.format(corner=corner_name) for part in KIT_LIBERTY]
-    path = Path(home).joinpath(*parts)
-    if not path.is_file():
-        raise SpiceError(f"no kit Liberty at {path}")
-    return path
+    try:
+        return liberty_path(corner_name)
+    except StaError as error:
+        raise SpiceError(str(error)) from None
 
 
 # ------------------------------------------------------------------------------
