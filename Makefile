@@ -16,7 +16,7 @@ LIBS     = $(CORNERS:%=lib/ebpass_%.lib)
 GDS      = $(CELLS:%=$(OUT)/%.gds)
 SOURCES  = $(shell find src -name '*.py' -o -name '*.toml')
 
-.PHONY: all install cells views char datasheets build/doc/cells hints check synth-speed swing-deck drc lvs signoff sim reference sweep second-opinion signoff-reference test pending clean
+.PHONY: all install cells views char datasheets build/doc/cells hints check synth-speed swing-deck drc lvs signoff sim sim-gates reference sweep second-opinion signoff-reference test pending clean
 
 all: install cells char signoff
 
@@ -80,26 +80,71 @@ swing-deck:
 	PYTHONPATH=src $(PYTHON) -m ebpass.char.swing deck --config $(CONFIG) --out benches/swing.sp
 
 # ------------------------------------------------------------------------------
+# Per-cell routing
+# ------------------------------------------------------------------------------
+
+ROUTE_CELLS = build/route-cells
+ROUTE_LEF  ?= $(OUT)
+
+.PHONY: route-cells
+
+# each cell over its flipped copy, routed by OpenROAD in its own folder; every cell is
+# run before the target fails on any violation
+route-cells: cells
+	rm -rf $(ROUTE_CELLS)
+	failed=""; \
+	for cell in $(CELLS); do \
+	    mkdir -p $(ROUTE_CELLS)/$$cell; \
+	    ( cd $(ROUTE_CELLS)/$$cell && CELL=$$cell CELL_LEF=$(CURDIR)/$(ROUTE_LEF)/$$cell.lef \
+	        SITE_LEF=$(CURDIR)/$(OUT)/ebpass_site.lef \
+	        openroad -no_init -no_splash -exit $(CURDIR)/flow/cells/route.tcl > route.log 2>&1 ) \
+	        || failed="$$failed $$cell"; \
+	    grep -h '^route-cells ' $(ROUTE_CELLS)/$$cell/route.log \
+	        || echo "route-cells $$cell: no violation count, see $(ROUTE_CELLS)/$$cell/route.log"; \
+	done; \
+	test -z "$$failed" || { echo "route-cells failed:$$failed"; exit 1; }
+
+# ------------------------------------------------------------------------------
 # lu8 testbench and reference
 # ------------------------------------------------------------------------------
 
 SIM       = build/sim
 BENCH     = tb/lu8_tb.v
 RUNS      = adder logic workload
+MACRO     = build/lu8
 
-# every run on the single-rail RTL and on the dual-rail wrapper, under Icarus
-sim:
+# one run of the bench on a compiled model: MODEL RUN PLUSARGS
+define bench_run
+vvp -n $(SIM)/$(1).vvp +test=$(2) $(3) > $(SIM)/$(1).$(2).out || exit 1; \
+grep -qx 'BENCH PASS' $(SIM)/$(1).$(2).out && ! grep -q 'BENCH FAIL' $(SIM)/$(1).$(2).out \
+    || { tail -n 5 $(SIM)/$(1).$(2).out; exit 1; }; \
+echo "$(1) $(2): `grep -m 1 '^checked' $(SIM)/$(1).$(2).out`, BENCH PASS"
+endef
+
+# every run on the single-rail RTL and on the dual-rail wrapper, under Icarus, then
+# on the macro's gate-level netlist
+sim: sim-gates
 	mkdir -p $(SIM)
 	iverilog -g2005 -o $(SIM)/lu8.vvp $(BENCH) rtl/lu8.v
 	iverilog -g2005 -DLU8_DUAL -o $(SIM)/lu8_dual.vvp $(BENCH) rtl/lu8.v rtl/lu8_dual.v
-	for model in lu8 lu8_dual; do \
-	    for run in $(RUNS); do \
-	        vvp -n $(SIM)/$$model.vvp +test=$$run > $(SIM)/$$model.$$run.out || exit 1; \
-	        grep -qx 'BENCH PASS' $(SIM)/$$model.$$run.out && ! grep -q 'BENCH FAIL' $(SIM)/$$model.$$run.out \
-	            || { tail -n 5 $(SIM)/$$model.$$run.out; exit 1; }; \
-	        echo "$$model $$run: `grep -m 1 '^checked' $(SIM)/$$model.$$run.out`, BENCH PASS"; \
-	    done; \
+	for run in $(RUNS); do \
+	    $(call bench_run,lu8,$$run); \
+	    $(call bench_run,lu8_dual,$$run); \
 	done
+
+# The cell models run about a hundred times slower than the RTL, so every select code
+# is sampled here (4096 fixed-seed vectors a code) rather than swept.
+sim-gates: $(MACRO)/lu8.v
+	mkdir -p $(SIM)
+	iverilog -g2005 -DLU8_DUAL -DLU8_DUT=lu8 -o $(SIM)/lu8_gates.vvp $(BENCH) $(MACRO)/lu8.v verilog/*.v
+	for run in $(RUNS); do \
+	    $(call bench_run,lu8_gates,$$run,+sampled); \
+	    sed -n 's/^checked [0-9]* vectors, \([0-9]*\) errors$$/errors = \1/p' $(SIM)/lu8_gates.$$run.out; \
+	done
+
+# netlist and tiled placement of the 8-bit slice and its routed block
+$(MACRO)/lu8.v $(MACRO)/lu8_block.v &: $(SOURCES) $(GDS)
+	$(EBPASS) macro lu8 --bits 8 --lef $(OUT) --out $(MACRO)
 
 # OpenROAD-flow-scripts at the delay-driven and the area-driven setting, each in
 # its own run folder; two cores, so that every machine routes alike
@@ -143,6 +188,29 @@ sweep:
 
 signoff-reference: reference
 	$(SIGNOFF) run signoff/lu8_ref.toml
+
+# ------------------------------------------------------------------------------
+# lu8 block
+# ------------------------------------------------------------------------------
+
+BLOCK     = build/block
+TECH_LEF  = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+GDS_MAP   = $(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.map
+
+.PHONY: block
+
+# the tiled netlist, placed and routed by OpenROAD in a fresh run folder, then the
+# cell layouts merged into the routed GDS
+block: $(MACRO)/lu8_block.v
+	rm -rf $(BLOCK)
+	mkdir -p $(BLOCK)
+	BLOCK_INPUTS=$(MACRO) BLOCK_CELLS=$(OUT) BLOCK_RUN=$(BLOCK) \
+	    openroad -no_init -no_splash -exit flow/block/route.tcl > $(BLOCK)/route.log 2>&1 \
+	    || { tail -n 30 $(BLOCK)/route.log; exit 1; }
+	grep -E '^(violations|access points off track) ' $(BLOCK)/route.log
+	$(PYTHON) flow/block/merge.py --def $(BLOCK)/lu8_block.def --top lu8_block --map $(GDS_MAP) \
+	    --lef $(TECH_LEF) $(OUT)/ebpass_site.lef $(CELLS:%=$(OUT)/%.lef) \
+	    --gds $(GDS) --out $(BLOCK)/lu8_block.gds
 
 # ------------------------------------------------------------------------------
 # Sign-off

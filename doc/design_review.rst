@@ -76,8 +76,9 @@ given in the table below.
        would fail from cell 5 on.
      - high
      - A separate routed block is generated from the cell list and placed by OpenROAD with tap
-       and fill insertion.
-     - ``routed`` check, added in stage 6.
+       and fill insertion. Until cell 7 exists the routed block is lu8 as ``ebpass macro`` tiles
+       it, with one more abutted row of the cells that lu8 does not use.
+     - ``routed`` check on ``make block`` (every row cell in one block).
    * - R3
      - A Via1 pad of 0.21 um on the first inner track (y = 0.42 um) leaves 0.165 um to a 0.30 um
        rail, under M1.b (0.18 um).
@@ -93,8 +94,9 @@ given in the table below.
      - Two fault entries, the recipe swap against ``lvs`` and the model swap against ``logic``
        and the lu8 testbench. Dual-rail models drive x on an input pair that is not
        complementary.
-     - ``logic`` with the ``legal`` input pairs (stage 1). The fault entries are added in stage 3
-       and the testbench entry in stage 6.
+     - ``logic`` with the ``legal`` input pairs (stage 1). The fault entries are added in stage 3.
+       The testbench entry ``dpl_lu_s0_s1_model_lu8`` runs ``make sim-gates``, the testbench on
+       lu8's gate-level netlist, which ends with BENCH FAIL under the patch.
    * - R5
      - ``synth --vars A,B,C --minterms 2,5 --dontcares 0,1,6,7`` admits the cover A(C) + B(C'),
        which joins C and C' through two conducting nMOS at ABC = 110 and 111.
@@ -111,8 +113,8 @@ given in the table below.
      - Family rule 1 (DCVSPG outputs drive gates only, pass inputs come from primary inputs or
        restoring outputs), with b xor sub and the carry routed into gates. Cases 1 and 4 of
        section 3 show where the rule alone is not enough.
-     - Family-rule test on the lu8 netlist (stage 6) and ngspice on the extracted worst path
-       (stage 7).
+     - Family-rule test on the lu8 netlist (``tests/test_macro.py``, with a planted netlist
+       for each rule) and ngspice on the extracted worst path (stage 7).
    * - R7
      - CI must end within 60 minutes on a machine that may have 2 cores, where characterisation
        runs about 4 times slower than on 8, and the plan allowed 45 minutes on 8 cores.
@@ -215,9 +217,10 @@ The cases and their status are given in the table below.
      - When y and y_N of one lu8 drive a and a_N of another, a ``dcvspg_mux2`` output drives
        pass networks. The family-rule test misses it because each macro treats a as a primary
        input.
-     - not built yet
-     - lu8's y and y_N are driven by restoring inverters inside the macro.
-     - Stage 6, pending row.
+     - holds, settled
+     - lu8's y and y_N are driven by restoring inverters inside the macro, the output
+       inverters of ``dcvspg_mux2_x2``.
+     - Family-rule test on the lu8 netlist (every output port from a restoring output).
    * - 5
      - The first lu8 needs a restoring inverter where the mux passes a DCVSPG sum, and its
        routed block needs fill cells. In the planned order these are cells 6 and 7, drawn only
@@ -280,9 +283,10 @@ or run that covers each one are given in the table below.
      - medium
      - Every lu8 output port is driven by a drive-2 cell, and drive-1 outputs of that row feed
        control inputs of other cells.
-     - The family-rule test on the lu8 and routed-block netlists, which comes with the macro and
-       stands as a pending row. The pin roles it reads are recorded with each cell and checked
-       against its networks by ``tests/test_passnet.py``.
+     - The family-rule test on the lu8 netlist (``tests/test_macro.py``). Its run on the routed
+       block's netlist as OpenROAD writes it is a listed miss until the block routes. The pin
+       roles it reads are recorded with each cell and checked against its networks by
+       ``tests/test_passnet.py``.
    * - R14
      - The kit's technology LEF puts Metal2 at a 0.48 um pitch from offset 0, half a pitch from
        every pin, and the ORFS platform uses a 0.48 um Metal1 pitch and a 0.42 um Metal2 pitch,
@@ -302,3 +306,65 @@ own yet.
 * The complementary carry rails switch break-before-make, so no crowbar current flows.
 * The carry chain reaches both rails at the slow corner (the swing bench will measure it).
 * A shorter last row breaks no NWell, tie or pSD rule at its end.
+
+5. Revision 3
+=============
+
+The plan was revised after the nine central cells were signed off at cell level: the ripple lu8
+becomes the first macro and routed block, drive 2 is drawn with its inverters over the network,
+and every pin must be left on Metal2. A routing probe of the drawn cells came first, and one
+review then read the revision against the specification. Its findings, the fix taken into the
+plan and the test or run that covers each one are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - An 8-bit ripple slice of the drawn cells (40 instances, 118 nets), placed by OpenROAD
+       and routed on Metal1 to Metal4 with the project's tracks, left the detailed router at
+       27 to 60 violations, every one a Metal2 short or spacing at a pin of ``dpl_lu``,
+       ``dcvspg_fa_sum_x2`` or ``dcvspg_mux2_x2``.
+     - high
+     - The physical flow is built on the ripple lu8 first, and a pin-exit rule asks for
+       vertical Metal2 to leave every pin.
+     - ``make block``, which must end detailed routing with 0 violations, and signoff's
+       ``routed`` check. Both still fail (19 to 37 violations in the runs made here) and
+       stand as the pending rows ``ebpass:routed`` and ``brief:make:block``.
+   * - R16
+     - The pin-exit rule as first written passed pins that cannot reach Via2 in a tiled block
+       (``dpl_lu`` Z under B's Metal2, S and B of ``dcvspg_mux2_x2`` in one column under
+       S_N's Metal2), 11 of 40 pins a bit.
+     - high
+     - The exit segment stays inside the outline, other pins' Via1 pads count as Metal2, and
+       every cell is routed over its own flipped copy to Metal3 before tiling.
+     - ``make route-cells``, which ends with violations on ``dcvspg_mux2``,
+       ``dcvspg_fa_carry``, ``dcvspg_fa_carry_x2`` and ``dpl_lu``, and the exit check of
+       the cell pins. Both stand as the pending row ``brief:template:pin_access``.
+   * - R17
+     - ``dcvspg_fa_sum_x2`` cannot meet a 4-site limit over its drive-1 cell, because its
+       network's gate contacts sit in the pMOS band.
+     - medium
+     - That cell may be 6 sites wider unless its gate contacts move below the band.
+     - The width test of the compact drive-2 cells, which comes with them.
+   * - R18
+     - Carry select and the conditional-sum tree put b xor sub on a pass input, which a
+       drive-1 ``dcvspg_xor2`` may not drive.
+     - medium
+     - Those candidates take b xor sub from ``dcvspg_xor2_x2``, and the family-rule test runs
+       on each candidate before it is timed.
+     - The family-rule test (``tests/test_macro.py``, with a planted netlist for each rule);
+       the candidates come with the carry-path study (pending row
+       ``review:carry_path_study``).
+   * - R19
+     - The carry budget used schematic stages (103 ps), while the extracted drive-2 chain takes
+       145.6 ps a stage.
+     - low
+     - The budget is taken from extracted stages at both corners.
+     - *ebpass comparison with the kit*, section 5, and the carry-path study.
+

@@ -14,6 +14,8 @@ from ebpass.char import run as characterisation
 from ebpass.char.plan import PlanError, read_corners
 from ebpass.layout import library
 from ebpass.layout.stack import RecipeError
+from ebpass.macro import family, tiler
+from ebpass.macro import netlist as macro_netlist
 from ebpass.passnet import CELLS as NETWORKS
 from ebpass.passnet import TruthTable, synth
 from ebpass.passnet.cover import NODE_LIMIT
@@ -227,6 +229,41 @@ def char_command(arguments):
           f"{seconds / 60:.1f} core-minutes of ngspice")
 
 
+MACROS = ("lu8",)
+
+
+def macro_command(arguments):
+    if arguments.name not in MACROS:
+        raise UsageError(f"unknown macro {arguments.name}; known: {', '.join(MACROS)}")
+    try:
+        design = macro_netlist.lu8(arguments.structure, arguments.bits)
+        routed = macro_netlist.block(design, library_cells())
+        sizes = tiler.cell_sizes([item.cell for item in routed.instances], arguments.lef)
+        placed = tiler.tile(routed.instances, sizes)
+    except (macro_netlist.NetlistError, tiler.TileError) as error:
+        raise UsageError(str(error)) from None
+    for netlist in (design, routed):
+        failures = family.check(netlist)
+        if failures:
+            raise CheckFailed(f"{netlist.name} breaks the family rules: {failures[0]}")
+
+    command = f"ebpass macro {arguments.name} --bits {arguments.bits}"
+    if arguments.structure != "ripple":
+        command += f" --structure {arguments.structure}"
+    texts = {
+        f"{design.name}.v":             macro_netlist.verilog(design, command),
+        f"{routed.name}.v":             macro_netlist.verilog(routed, command),
+        f"{routed.name}_place.tcl":     tiler.placement_tcl(placed, command),
+        f"{routed.name}.json":          tiler.placement_json(placed, sizes, command),
+    }
+    files = {name: (lambda path, text=text: path.write_text(text)) for name, text in texts.items()}
+    for path in _publish(files, _writable(arguments.out)):
+        print(f"wrote {path}")
+    width, height, rows = tiler.extent(placed, sizes)
+    print(f"{routed.name}: {len(routed.instances)} cells in {rows} rows, "
+          f"{width:.2f} x {height:.2f} um")
+
+
 def parser():
     top = Parser(prog="ebpass", description="Differential pass-gate cells for IHP SG13G2")
     commands = top.add_subparsers(dest="command", required=True, parser_class=Parser)
@@ -261,6 +298,14 @@ def parser():
     char.add_argument("--runs", default=characterisation.RUNS, help="run folders")
     char.add_argument("--jobs", type=_count, help="ngspice processes at once (default: cores)")
     char.set_defaults(run=char_command)
+
+    macro = commands.add_parser("macro", help="write a macro's netlist and tiled placement")
+    macro.add_argument("name")
+    macro.add_argument("--bits", type=_count, required=True)
+    macro.add_argument("--structure", default="ripple")
+    macro.add_argument("--lef", default="lef", help="folder of the cell LEFs")
+    macro.add_argument("--out", required=True)
+    macro.set_defaults(run=macro_command)
 
     site = commands.add_parser("site", help="write the site LEF")
     site.add_argument("--out", required=True)

@@ -21,7 +21,7 @@ The tool is used through the four commands below.
 |---------|---------|
 | `ebpass synth --vars A,B,C,D --minterms 0,2,3,5,7,8,9,10,11,13,15 --style both` | pass function of a truth table in BTS and minimal form (`--style bts` or `minimal` for one), with transistor counts, stack heights and the switch-level proof (`--json` for tools) |
 | `ebpass cell dcvspg_xor2 --drive 1 --out build/cells` | GDS, LEF and Verilog of one cell (`--drive 2` writes `dcvspg_xor2_x2`) |
-| `ebpass macro lu8 --bits 8 --out build/lu8` | the lu8 macro and its block LEF |
+| `ebpass macro lu8 --bits 8 --out build/lu8` | the structural netlist of lu8 and of its routed block, and their tiled placement (`--structure` names the adder, `ripple` by default; `--lef` the folder of cell LEFs) |
 | `ebpass check` | switch-level proof of every cell network against its truth table |
 | `ebpass site --out build/cells` | the site LEF of the row |
 | `ebpass char --out build/lib` | Liberty of every cell at both corners from ngspice on the netlists that `signoff extract` writes (`--cells`, `--corners` and `--jobs` narrow it) |
@@ -36,18 +36,22 @@ transmission-gate tiles. `make char` characterises all nine cells at `typ_1p20V_
 with the LEF and the Verilog models, whose specify delays are taken from the typical Liberty.
 `make datasheets` writes the one-page datasheet of every cell into doc/cells. Each build tries the placement recorded in the hints file
 first and searches only when that placement no longer routes, which takes up to a few minutes
-for a full-adder cell; `make hints` renews the file. `ebpass macro` is not built yet. The make
+for a full-adder cell; `make hints` renews the file. The make
 targets of this stage are `cells`, `drc`, `lvs`, `char`, `views` (copies the built Liberty, LEF
 and Verilog into `lib/`, `lef/` and `verilog/`), `datasheets`, `hints`, `synth-speed` (run times of synth on fixed-seed random tables),
 `swing-deck` (the deck of the DC full-swing bench, from `[library] cells`), `sim`, `reference`,
-`sweep`, `second-opinion`, `signoff-reference` and `test`, and
-`block` comes with the macro. An unknown cell or drive, a bad
+`sweep`, `second-opinion`, `signoff-reference`, `sim-gates`, `block`, `route-cells` and `test`. An unknown cell or drive, a bad
 truth table, a garbled hints file, or an output folder that cannot be written, gives one line
 on stderr and exit status 2, and nothing is left half-written.
 
 The lu8 slice is described once in RTL (rtl/lu8.v), which is also the reference design, and
 rtl/lu8_dual.v wraps it with the complement ports of the dual-rail macro. `make sim` runs the
-self-checking testbench tb/lu8_tb.v on both under Icarus. `make reference` maps the RTL onto
+self-checking testbench tb/lu8_tb.v on both under Icarus, and on the gate-level netlist that
+`ebpass macro lu8` writes, with the cells' Verilog models (`make sim-gates`, 4096 fixed-seed
+vectors on each select code). `make block` places that netlist as the tiler gives it and routes
+it with OpenROAD on Metal1 to Metal4 (flow/block), and `make route-cells` routes each cell over
+its own flipped copy to Metal3 (flow/cells). Neither is part of `make test` yet, because detailed
+routing still ends with violations at cell pins (signoff/pending). `make reference` maps the RTL onto
 `sg13g2_stdcell` with OpenROAD-flow-scripts at a delay-driven and an area-driven setting and
 writes their area, worst delay and energy per operation, and `signoff run signoff/lu8_ref.toml`
 signs off the delay-driven layout. `make sweep` repeats the searches behind both settings, and
