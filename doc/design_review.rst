@@ -334,8 +334,8 @@ plan and the test or run that covers each one are given in the table below.
      - The physical flow is built on the ripple lu8 first, and a pin-exit rule asks for
        vertical Metal2 to leave every pin.
      - ``make block``, which must end detailed routing with 0 violations, and signoff's
-       ``routed`` check. Both still fail (19 to 37 violations in the runs made here) and
-       stand as the pending rows ``ebpass:routed`` and ``brief:make:block``.
+       ``routed`` check. Detailed routing has not yet ended with 0 violations on the drawn
+       cells, so both stand as the pending rows ``ebpass:routed`` and ``brief:make:block``.
    * - R16
      - The pin-exit rule as first written passed pins that cannot reach Via2 in a tiled block
        (``dpl_lu`` Z under B's Metal2, S and B of ``dcvspg_mux2_x2`` in one column under

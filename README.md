@@ -51,7 +51,8 @@ self-checking testbench tb/lu8_tb.v on both under Icarus, and on the gate-level 
 vectors on each select code). `make block` places that netlist as the tiler gives it and routes
 it with OpenROAD on Metal1 to Metal4 (flow/block), and `make route-cells` routes each cell over
 its own flipped copy to Metal3 (flow/cells). Neither is part of `make test` yet, because detailed
-routing still ends with violations at cell pins (signoff/pending). `make reference` maps the RTL onto
+routing still ends with violations at cell pins (signoff/pending). The macro, its tiling and
+its routing are described in *ebpass lu8 macro*. `make reference` maps the RTL onto
 `sg13g2_stdcell` with OpenROAD-flow-scripts at a delay-driven and an area-driven setting and
 writes their area, worst delay and energy per operation, and `signoff run signoff/lu8_ref.toml`
 signs off the delay-driven layout. `make sweep` repeats the searches behind both settings, and
