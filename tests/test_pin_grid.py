@@ -7,7 +7,10 @@ from pathlib import Path
 
 import pytest
 
+from ebpass.layout import stack
+from ebpass.layout.board import Board
 from ebpass.tech import rules
+from ebpass.tech import template as row_template
 from ebpass.tech.template import TRACK_PITCH
 from ebpass.views import pingrid
 from ebpass.views.pingrid import nm
@@ -195,6 +198,217 @@ def test_other_pin_at_space():
     closer = [(layer, shift(box, -STEP, 0) if layer == "Metal2" else box)
               for layer, box in macro.pins["B"].rects]
     assert failed(with_rects(macro, "B", closer)) == ["metal2_pin/A"]
+
+
+# ------------------------------------------------------------------------------
+# Metal2 exits
+# ------------------------------------------------------------------------------
+
+def exit_failures(macro):
+    return [failure.split(":")[0].split("/")[1] for failure in pingrid.check_exits(macro, TABLE)[1]]
+
+
+def reordered(macro):
+    return replace(macro, pins=dict(reversed(list(macro.pins.items()))))
+
+
+def flipped(macro):
+    """The macro mirrored about its middle row, so that up and down swap."""
+    def flip(box):
+        return (box[0], macro.height - box[3], box[2], macro.height - box[1])
+    pins = {name: replace(pin, rects=[(layer, flip(box)) for layer, box in pin.rects])
+            for name, pin in macro.pins.items()}
+    return replace(macro, pins=pins,
+                   obstructions=[(layer, flip(box)) for layer, box in macro.obstructions])
+
+
+def moved_obstruction(macro, index, dy):
+    obstructions = list(macro.obstructions)
+    layer, box = obstructions[index]
+    obstructions[index] = (layer, shift(box, 0, dy))
+    return replace(macro, obstructions=obstructions)
+
+
+# Listed misses: cells whose pins keep the Via1 landing alone (LANDINGS_ONLY of
+# src/ebpass/layout/library.py).
+NO_EXITS = {
+    "dcvspg_xor2":         "no placement of 3.84 um or less routes with an exit at every pin, "
+                           "and a wider cell would lose the area below the kit's sg13g2_xor2_1",
+    "dcvspg_fa_carry":     "none of the 936 placements of the carry cell routes within the "
+                           "router's budget with an exit reserved at every pin",
+    "dcvspg_fa_carry_x2":  "none of the 936 drive-1 placements of the carry cell routes within "
+                           "the router's budget with an exit at each of its six inputs",
+    "dpl_lu":              "in every tile row some pin has 6 other nets' Metal2 lanes across "
+                           "each column it can land in, and an exit takes 2 of the 7 levels",
+}
+
+
+def with_exit_misses(paths):
+    return [pytest.param(path, marks=pytest.mark.xfail(strict=True, reason=NO_EXITS[path.stem]))
+            if path is not None and path.stem in NO_EXITS else path for path in paths]
+
+
+@pytest.mark.parametrize("path", with_exit_misses(BUILT),
+                         ids=lambda path: path.stem if path else "none")
+def test_built_cell_exits(path):
+    failures = [failure for macro in built_macros(path)
+                for failure in pingrid.check_exits(macro, TABLE)[1]]
+    assert not failures, "\n".join(failures)
+
+
+# Views of the cells before the exits, with the pins that the check turns down. The
+# routing probe of the 8-bit slice found its Metal2 shorts at dpl_lu (x 5.0 to 6.0 um,
+# y 0.4 to 1.1 um, pin A_N), at y = 2.52 um in dcvspg_fa_sum_x2 and at the S and B
+# landings of dcvspg_mux2_x2.
+OLD = {
+    "dcvspg_xor2":         ["A_N", "B", "B_N", "Z", "Z_N"],
+    "dcvspg_mux2":         ["B", "B_N", "S", "S_N", "Z", "Z_N"],
+    "dcvspg_fa_sum":       ["A_N", "B", "CI", "CI_N"],
+    "dcvspg_fa_carry":     ["A", "A_N", "B_N", "CI", "Z", "Z_N"],
+    "dcvspg_xor2_x2":      ["A_N", "B"],
+    "dcvspg_mux2_x2":      ["B", "B_N", "S"],
+    "dcvspg_fa_sum_x2":    ["A_N", "B", "CI", "CI_N"],
+    "dcvspg_fa_carry_x2":  ["A", "A_N", "B_N", "CI", "CI_N"],
+    "dpl_lu":              ["A", "A_N", "B_N", "S0_N", "S1", "Z", "Z_N"],
+}
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["as written", "reversed"])
+@pytest.mark.parametrize("name", OLD)
+def test_old_views_fail(name, order):
+    macro = case(f"old_{name}")
+    if order < 0:
+        macro = reordered(macro)
+    assert exit_failures(macro) == OLD[name]
+
+
+def test_old_mux2_x2_landings_block_each_other():
+    failures = dict(failure.split(": ", 1) for failure in
+                    pingrid.check_exits(case("old_dcvspg_mux2_x2"), TABLE)[1])
+    assert failures["dcvspg_mux2_x2/S"] == "every exit comes too near the exits of B"
+    assert "S" in failures["dcvspg_mux2_x2/B"]
+
+
+# The bar above the track 3 pin sits M2.b from the shortest exit: the upright pad and
+# 0.72 um of segment. Mirrored, the same case tests the exit down.
+@pytest.mark.parametrize("mirror", [False, True], ids=["up", "down"])
+def test_exit_at_least_length(mirror):
+    macro = case("exit_length")
+    macro = flipped(macro) if mirror else macro
+    toward = -1 if mirror else 1
+    chosen, failures = pingrid.check_exits(macro, TABLE)
+    assert failures == []
+    assert chosen["A"].direction == ("down" if mirror else "up")
+    assert chosen["A"].segment[3] - chosen["A"].segment[1] == nm(0.72)
+
+    for step in (STEP, MOVE):
+        closer = moved_obstruction(macro, 1, -toward * step)
+        assert exit_failures(closer) == ["A"]
+
+
+# The pin's own Metal2 beside the segment of the exit up: joined to it, or at M2.b from
+# the upright segment, it passes; one grid step closer it fails.
+@pytest.mark.parametrize("left, fails", [(nm(0.82), []), (nm(1.03), []), (nm(1.025), ["A"])],
+                         ids=["joined", "at space", "closer"])
+def test_own_metal2_beside_exit(left, fails):
+    macro = case("exit_length")
+    own = ("Metal2", (left, nm(1.3), left + nm(0.4), nm(1.5)))
+    macro = with_rects(macro, "A", macro.pins["A"].rects + [own])
+    assert exit_failures(macro) == fails
+
+
+def test_exit_leaves_outline():
+    macro = case("exit_top")
+    assert exit_failures(macro) == []
+
+    # the upright pad from track 6 ends 0.575 um above the track, and the outline keeps
+    # half of M2.b
+    assert exit_failures(replace(macro, height=nm(3.2))) == []
+    assert exit_failures(replace(macro, height=nm(3.2) - STEP)) == ["A"]
+    assert exit_failures(moved(macro, "A", 0, nm(TRACK_PITCH))) == ["A"]
+
+
+def test_first_column_takes_upright_pad():
+    macro = moved(case("exit_top"), "A", -nm(0.48), 0)
+    chosen, failures = pingrid.check_exits(macro, TABLE)
+    assert failures == []
+    pad = chosen["A"].pad
+    assert (chosen["A"].x, pad[2] - pad[0]) == (240, nm(0.2))
+
+
+def test_other_pad_in_the_way():
+    macro = case("pad_in_way")
+    assert exit_failures(macro) == ["A", "B"]
+    assert exit_failures(reordered(macro)) == ["A", "B"]
+
+    # one track higher, B leaves room for the exit of A
+    assert exit_failures(moved(macro, "B", 0, nm(TRACK_PITCH))) == []
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["as written", "reversed"])
+@pytest.mark.parametrize("column, left", [(240, 720), (720, 240)])
+def test_choice_leaves_column_free(column, left, order):
+    macro = case("exit_choice")
+    macro = moved(macro, "B", column - 240, 0)
+    if order < 0:
+        macro = reordered(macro)
+    chosen, failures = pingrid.check_exits(macro, TABLE)
+    assert failures == []
+    assert (chosen["A"].x, chosen["B"].x) == (left, column)
+
+
+def test_choice_limit_fails(monkeypatch):
+    monkeypatch.setattr(pingrid, "CHOICE_LIMIT", 1)
+    assert exit_failures(case("exit_choice")) == ["A", "B"]
+
+
+def test_pin_without_landing_fails():
+    macro = with_rects(case("exit_choice"), "B", [])
+    assert exit_failures(macro) == ["B"]
+
+
+def test_garbled_view_raises_before_exits():
+    with pytest.raises(pingrid.LefError):
+        pingrid.check_exits(pingrid.read(CASES / "garbled.lef")[0], TABLE)
+
+
+# ------------------------------------------------------------------------------
+# Exits reserved by the generator
+# ------------------------------------------------------------------------------
+
+FRAME = stack.Frame(row_template.build())
+
+
+def reserved(x, y, width=nm(1.44)):
+    found = []
+    for pad, segment in FRAME.exits(x, y, "A", width):
+        direction = "up" if segment.y1 > pad.y1 else "down"
+        found.append((direction, pad.x1 - pad.x0))
+    return sorted(found)
+
+
+def test_generator_exits_match_the_check():
+    macro = case("exit_length")
+    checked = {(exit.direction, exit.pad[2] - exit.pad[0])
+               for exit in pingrid.exits(replace(macro, obstructions=[]), "A", TABLE)}
+    assert set(reserved(720, 1260)) == checked == {("up", 200), ("up", 290), ("down", 200),
+                                                   ("down", 290)}
+
+
+@pytest.mark.parametrize("x, y, want", [
+    (720, 420,  [("up", 200), ("up", 290)]),
+    (720, 2940, [("down", 200), ("down", 290)]),
+    (240, 1260, [("down", 200), ("up", 200)]),
+], ids=["first track", "last track", "first column"])
+def test_generator_exits_stay_inside(x, y, want):
+    assert reserved(x, y) == want
+
+
+@pytest.mark.parametrize("shared, fits", [(True, True), (False, False)])
+def test_exits_of_two_pins_keep_the_space(shared, fits):
+    board = Board(TABLE, nm(1.44), nm(3.36), shared_keepouts=shared)
+    board.place(FRAME.exits(720, 420, "A", nm(1.44))[0])
+    assert board.fits(FRAME.exits(720, 1260, "B", nm(1.44))[-1]) == fits
 
 
 # ------------------------------------------------------------------------------

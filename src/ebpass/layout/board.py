@@ -93,12 +93,15 @@ class Board:
 
     Shapes on one layer either touch and share a net, or keep the layer's space, the same
     net included, because the deck sees two pieces that do not touch as two polygons.
+    Keep-outs of different nets pass each other unless shared_keepouts is off, as for the
+    Metal2 exits of pins, which the router of the cell row must be able to use together.
     """
 
     CUTS = ("Cont", "Via1")
 
-    def __init__(self, rules, width, height):
+    def __init__(self, rules, width, height, shared_keepouts=True):
         self.width, self.height = width, height
+        self.shared_keepouts = shared_keepouts
         self.space = {
             "Metal1":  nm(rules["M1.b"]),
             "Metal2":  nm(rules["M2.b"]),
@@ -126,7 +129,8 @@ class Board:
                 if new == old:
                     return False
                 return spacing(new.box, old.box) < self.space[new.layer]
-            if new.role == "keepout" and old.role == "keepout":
+            if new.role == "keepout" and old.role == "keepout" and (
+                    new.net == old.net or self.shared_keepouts):
                 return False
             dx, dy = gaps(new.box, old.box)
             if dx == 0 and dy == 0:
@@ -173,13 +177,16 @@ class Board:
     def keys(self, shape, margin=0):
         return range((shape.x0 - margin) // self.BUCKET, (shape.x1 + margin) // self.BUCKET + 1)
 
-    def near(self, shape):
+    def indexed(self, shape):
         found = {}
         for layer in self.RELATED.get(shape.layer, (shape.layer,)):
             for key in self.keys(shape, self.reach):
                 for index in self.buckets.get((layer, key), ()):
                     found[index] = self.shapes[index]
-        return found.values()
+        return found
+
+    def near(self, shape):
+        return self.indexed(shape).values()
 
     def fits(self, shapes):
         for index, shape in enumerate(shapes):
@@ -194,6 +201,23 @@ class Board:
                 if self.clash(shape, other, pieces):
                     return False
         return True
+
+    def blame(self, shapes):
+        """Indices of the placed shapes that the new ones clash with, or None when the new
+        shapes fail by themselves (outside the cell or against each other)."""
+        found = set()
+        for index, shape in enumerate(shapes):
+            if not self.inside(shape):
+                return None
+            nearby = self.indexed(shape)
+            pieces = list(nearby.values()) + shapes
+            for other in shapes[:index]:
+                if self.clash(shape, other, pieces):
+                    return None
+            for old_index, old in nearby.items():
+                if self.clash(shape, old, pieces):
+                    found.add(old_index)
+        return found
 
     # ------------------------------------------------------------------------------
     # Placing and taking back

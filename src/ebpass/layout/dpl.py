@@ -217,10 +217,13 @@ def inverter_shapes(frame, plan, inputs, outputs, x0):
 
 class LaneRouter(Router):
     """Each net on one Metal2 lane, reached by Via1 from its posts; pins on Metal1 pads at
-    grid points, stretched from a post."""
+    grid points, stretched from a post. A pin's pad does not depend on the lanes, so its
+    Metal2 exit is reserved before them."""
 
-    def __init__(self, frame, plan, board, terminals, pins, budget=ROUTE_BUDGET):
-        super().__init__(frame, board, terminals, pins, budget)
+    pins_follow_nets = False
+
+    def __init__(self, frame, plan, board, terminals, pins, budget=ROUTE_BUDGET, exits=False):
+        super().__init__(frame, board, terminals, pins, budget, exits)
         self.plan = plan
 
     def column(self, post, low, high):
@@ -257,14 +260,14 @@ class LaneRouter(Router):
             return
         xs = [post.x for post in terminals]
         for y in self.lanes(net):
-            # the first landing that fits on its own; the orientations seldom matter later
+            # the first landing that fits on its own, the orientations seldom matter later;
+            # where none fits, the first is kept so that the search learns what blocks it
             shapes = []
             for post in terminals:
-                landing = next((found for found in self.landings(post, y)
-                                if self.board.fits(found)), None)
-                if landing is None:
+                landings = list(self.landings(post, y))
+                if not landings:
                     break
-                shapes += landing
+                shapes += next((found for found in landings if self.board.fits(found)), landings[0])
             else:
                 yield shapes + self.run("Metal2", y, xs, net), ("Metal2", y)
 
@@ -293,8 +296,9 @@ class LaneRouter(Router):
                     for wide, tall in ((half_x, half_y), (half_y, half_x)):
                         left = min(x - wide, post.x - frame.wire)
                         right = max(x + wide, post.x + frame.wire)
-                        yield [stretched, span("Metal1", left, y - tall, right, y + tall, net),
-                               frame.keepout(x, y, net)]
+                        pad = span("Metal1", left, y - tall, right, y + tall, net)
+                        for reserved in self.reserved(x, y, net):
+                            yield [stretched, pad] + reserved
 
 
 # ------------------------------------------------------------------------------
@@ -394,7 +398,7 @@ def place(frame, plan, row, inverters, aligned=(), with_shapes=True):
     return unique, terminals, width
 
 
-def draw(name, gate, template, ports, hint=None):
+def draw(name, gate, template, ports, hint=None, exits=False):
     """The cell and the index of the row that routed, or RecipeError.
 
     Rows are tried narrowest and least crowded first, the hinted one before them.
@@ -417,7 +421,7 @@ def draw(name, gate, template, ports, hint=None):
             break
         row, aligned = rows[index][3:]
         fixed, terminals, width = place(frame, plan, row, inverters, aligned)
-        board = Board(template.rules, width, frame.height)
+        board = Board(template.rules, width, frame.height, shared_keepouts=not exits)
         cell = CellLayout(name, width / NM, frame.height / NM)
         Painter(cell, template).frame()
         board.place(frame_shapes(cell))
@@ -428,7 +432,7 @@ def draw(name, gate, template, ports, hint=None):
         missing = [pin for pin in pins if pin not in terminals]
         if missing:
             raise RecipeError(f"no device on {', '.join(missing)}")
-        router = LaneRouter(frame, plan, board, terminals, pins)
+        router = LaneRouter(frame, plan, board, terminals, pins, exits=exits)
         if not router.route() or small_pieces(frame, board.shapes):
             continue
         cell = cell_frame(name, frame, width, ports)

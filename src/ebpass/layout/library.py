@@ -15,6 +15,11 @@ CELLS = ("dcvspg_xor2", "dcvspg_mux2", "dcvspg_fa_sum", "dcvspg_fa_carry", "dpl_
 # restoring output inverters already, so one drive
 SINGLE_DRIVE = ("dpl_lu",)
 SUFFIX = {1: "", 2: "_x2"}
+
+# No placement of these cells routes with a Metal2 exit reserved at every pin within the
+# width they must keep, so their pins keep the Via1 landing alone and
+# tests/test_pin_grid.py lists them as misses.
+LANDINGS_ONLY = ("dcvspg_xor2", "dcvspg_fa_carry", "dcvspg_fa_carry_x2", "dpl_lu")
 HINTS = Path(__file__).with_name("hints.toml")
 
 
@@ -72,12 +77,13 @@ def search(name, drive=1, template=None, hint=None):
     if drive not in drives(name):
         raise ValueError(drive)
     template = template or row_template.build()
+    exits = cell_name(name, drive) not in LANDINGS_ONLY
     if name in SINGLE_DRIVE:
         cell, index = dpl.draw(name, NETWORKS[name].gate, template, ports(name),
-                               hint[0] if hint else None)
+                               hint[0] if hint else None, exits)
         return cell, (index, None)
     return stack.draw(cell_name(name, drive), NETWORKS[name].gate, template, ports(name),
-                      drive, hint)
+                      drive, hint, exits)
 
 
 def draw(name, drive=1, template=None):

@@ -2,6 +2,8 @@
 # stack.py  Recipe for DCVSPG cells of any series stack
 # ------------------------------------------------------------------------------
 
+import bisect
+import math
 from dataclasses import dataclass
 
 import gdstk
@@ -11,7 +13,7 @@ from ebpass.layout.draw import Painter
 from ebpass.layout.geometry import CellLayout, Pin
 from ebpass.layout.strips import Strip, decompositions, join, orderings
 
-ROUTE_BUDGET   = 5000
+ROUTE_BUDGET   = 20000
 LAYOUT_BUDGET  = 3000
 
 # pMOS pitch of the cross-coupled pair: room for a Via1 pad on a gate beside each drain
@@ -25,6 +27,10 @@ PMOS_FINGERS   = 3
 
 
 class RecipeError(Exception):
+    pass
+
+
+class Exhausted(Exception):
     pass
 
 
@@ -139,8 +145,29 @@ class Frame:
         return box("Metal1", x, y, self.via + self.via_end, self.via + self.via_side, net)
 
     def keepout(self, x, y, net):
-        """Where the router's Metal2 pad lands on a pin; no other net's Metal2 may come near."""
+        """The Metal2 pad of the Via1 that lands on a pin."""
         return box("Metal2", x, y, self.via + self.metal2_end, self.metal2_half, net, "keepout")
+
+    def exits(self, x, y, net, width):
+        """Keep-outs of the Metal2 that leaves a pin: the Via1 pad, flat or upright, and a
+        segment up or down of the least Metal2 area, counted from the pad's far edge.
+
+        Every exit keeps half the Metal2 space inside the outline, so that the pin of an
+        abutting or flipped neighbour has its own.
+        """
+        margin = -(-nm(self.rules["M2.b"]) // 2)
+        end, side = self.via + self.metal2_end, self.metal2_half
+        found = []
+        for half_x, half_y in ((end, side), (side, end)):
+            pad = box("Metal2", x, y, half_x, half_y, net, "keepout")
+            for low in (y - half_y, y + half_y - self.metal2_length):
+                segment = span("Metal2", x - side, low, x + side, low + self.metal2_length,
+                               net, "keepout")
+                shapes = [pad, segment]
+                if all(shape.x0 >= margin and shape.x1 <= width - margin and shape.y0 >= margin
+                       and shape.y1 <= self.height - margin for shape in shapes):
+                    found.append(shapes)
+        return found
 
 
 # ------------------------------------------------------------------------------
@@ -350,7 +377,9 @@ def placements(frame, gate, pitches):
 # ------------------------------------------------------------------------------
 
 class Router:
-    def __init__(self, frame, board, terminals, pins, budget=ROUTE_BUDGET):
+    pins_follow_nets = True
+
+    def __init__(self, frame, board, terminals, pins, budget=ROUTE_BUDGET, exits=False):
         self.frame = frame
         self.width = board.width
         self.board = board
@@ -358,6 +387,7 @@ class Router:
         self.pins = pins
         self.budget = budget
         self.tries = 0
+        self.exits = exits
 
     # ------------------------------------------------------------------------------
     # Reaching a lane from one terminal
@@ -468,23 +498,43 @@ class Router:
                     left = riser - frame.wire
                 if 0 < (riser - frame.wire) - right < notch:
                     right = riser + frame.wire
-            pad = [span("Metal1", left, y - half_y, right, y + half_y, net), frame.keepout(x, y, net)]
+            pad = [span("Metal1", left, y - half_y, right, y + half_y, net)]
             # a pad that hangs on a gate contact alone needs the least Metal1 area
             run = self.run("Metal1", y, xs + [x], net, stretch=not risers)
-            yield shapes + run + pad
+            for reserved in self.reserved(x, y, net):
+                yield shapes + run + pad + reserved
+
+    def reserved(self, x, y, net):
+        """Keep-outs of a pin's grid point: its Metal2 exits, or the Via1 landing alone."""
+        if self.exits:
+            return self.frame.exits(x, y, net, self.width)
+        return [[self.frame.keepout(x, y, net)]]
 
     def stubs(self, net, terminals, shapes):
         """A pin for a net whose lane is not a Metal1 track: one terminal reaches a track."""
         frame = self.frame
-        for y in frame.band_tracks[::-1] + [frame.bottom_track] + frame.gap_tracks:
+        tracks = frame.band_tracks[::-1] + [frame.bottom_track] + frame.gap_tracks
+        if self.exits:
+            tracks += frame.upper_tracks
+        for y in tracks:
             for terminal in terminals:
                 if y in frame.band_tracks and terminal.kind != "ndiff":
                     continue
-                reach = self.reach(terminal, "Metal1", y)
+                reach = self.stub(terminal, y)
                 if reach is None:
                     continue
                 risers = [terminal.x] if terminal.kind in ("ndiff", "pdiff") else []
                 yield from self.with_pin(net, y, [terminal.x], shapes + reach, risers)
+
+    def stub(self, terminal, y):
+        """Metal1 from a terminal to a pin track; a pMOS drain reaches the tracks over its
+        row along its own strap."""
+        frame = self.frame
+        if terminal.kind == "pdiff" and y > frame.pmos_bottom:
+            low, high = frame.pmos_strap
+            return [span("Metal1", terminal.x - frame.wire, min(y - frame.wire, low),
+                         terminal.x + frame.wire, max(y + frame.wire, high), terminal.net)]
+        return self.reach(terminal, "Metal1", y)
 
     # ------------------------------------------------------------------------------
     # Plans for one net
@@ -602,10 +652,15 @@ class Router:
         return sorted(nets, key=key)
 
     def route(self):
-        self.routes = {}
-        steps = [(net, False) for net in self.order()]
-        steps += [(net, True) for net in self.pins]
-        return self.search(steps)
+        self.routes, self.depths, self.marks = {}, {}, []
+        self.start = len(self.board.shapes)
+        nets = [(net, False) for net in self.order()]
+        pins = [(net, True) for net in self.pins]
+        steps = nets + pins if self.pins_follow_nets or not self.exits else pins + nets
+        try:
+            return self.search(steps, 0) is None
+        except Exhausted:
+            return False
 
     def options(self, step):
         net, pin = step
@@ -623,39 +678,91 @@ class Router:
                     break
         return found
 
-    def search(self, steps):
-        """Most constrained step first; a step left with no way out ends the branch."""
+    # ------------------------------------------------------------------------------
+    # Search
+    # ------------------------------------------------------------------------------
+
+    def owner(self, index):
+        """Depth of the step that placed a shape, or None for the devices and the frame."""
+        if index < self.start:
+            return None
+        position = bisect.bisect_right(self.marks, (index, math.inf)) - 1
+        return self.marks[position][1] if position >= 0 else None
+
+    def culprit(self, shapes):
+        """Shallowest placed step that rules out one option, None when the option fits,
+        or -1 when nothing placed by the search is to blame."""
+        found = self.board.blame(shapes)
+        if found is None:
+            return -1
+        if not found:
+            return None
+        depths = {self.owner(index) for index in found}
+        return -1 if None in depths else min(depths)
+
+    def conflicts(self, step):
+        """Steps whose choices leave a dead step without options."""
+        found = set()
+        for shapes, _ in self.options(step):
+            depth = self.culprit(shapes)
+            if depth is not None and depth >= 0:
+                found.add(depth)
+        net, pin = step
+        if pin and net in self.depths:
+            found.add(self.depths[net])
+        return found
+
+    def search(self, steps, depth):
+        """Most constrained step first. A dead end returns the depths of the steps that
+        caused it, so that the search jumps back over choices that do not matter; None
+        means every step found its place."""
         if not steps:
-            return True
+            return None
         if self.tries > self.budget:
-            return False
-        nets = [step for step in steps if not step[1]]
-        candidates = nets or steps
+            raise Exhausted
+        if self.exits:
+            waiting = {net for net, pin in steps if not pin} if self.pins_follow_nets else set()
+            candidates = [step for step in steps if not step[1] or step[0] not in waiting]
+        else:
+            candidates = [step for step in steps if not step[1]] or steps
         best, best_options = None, None
         for step in candidates:
             options = self.feasible(step, 2)
             if not options:
-                return False
+                return self.conflicts(step)
             if best is None or len(options) < len(best_options):
                 best, best_options = step, options
                 if len(options) == 1:
                     break
         rest = [step for step in steps if step != best]
+        net, pin = best
+        found = set()
         for shapes, lane in self.options(best):
             self.tries += 1
             if self.tries > self.budget:
-                return False
-            if not self.board.fits(shapes):
+                raise Exhausted
+            culprit = self.culprit(shapes)
+            if culprit is not None:
+                if culprit >= 0:
+                    found.add(culprit)
                 continue
             mark = self.board.place(shapes)
-            if not best[1]:
-                self.routes[best[0]] = lane
-            if self.search(rest):
-                return True
+            self.marks.append((mark, depth))
+            if not pin:
+                self.routes[net], self.depths[net] = lane, depth
+            result = self.search(rest, depth + 1)
+            if result is None:
+                return None
             self.board.undo(mark)
-            if not best[1]:
-                self.routes.pop(best[0], None)
-        return False
+            self.marks.pop()
+            if not pin:
+                del self.routes[net], self.depths[net]
+            if depth not in result:
+                return result
+            found |= result - {depth}
+        if pin and net in self.depths:
+            found.add(self.depths[net])
+        return found
 
 
 # ------------------------------------------------------------------------------
@@ -792,14 +899,15 @@ def small_pieces(frame, shapes):
     return small
 
 
-def routed(frame, template, placement, pins, fixed_routes=(), keep=None, ports=None):
+def routed(frame, template, placement, pins, fixed_routes=(), keep=None, ports=None,
+           exits=False):
     """Board of one placement with every net joined and every pin on the grid, or None.
 
     fixed_routes are shapes placed before the router starts; keep filters the terminals
     that the router must still join, and ports, when given, are the cell's pins that the
     device columns carry, of which the router places only pins.
     """
-    board = Board(template.rules, placement.width, frame.height)
+    board = Board(template.rules, placement.width, frame.height, shared_keepouts=not exits)
     cell = CellLayout("", placement.width / NM, frame.height / NM)
     Painter(cell, template).frame()
     board.place(frame_shapes(cell))
@@ -816,13 +924,13 @@ def routed(frame, template, placement, pins, fixed_routes=(), keep=None, ports=N
     missing = [pin for pin in pins if pin not in terminals]
     if missing:
         raise RecipeError(f"no device on {', '.join(missing)}")
-    router = Router(frame, board, terminals, pins)
+    router = Router(frame, board, terminals, pins, exits=exits)
     if not router.route() or small_pieces(frame, board.shapes):
         return None
     return board.shapes[start:]
 
 
-def buffered_on(frame, template, placement, shapes, pins, sides):
+def buffered_on(frame, template, placement, shapes, pins, sides, exits=False):
     """Drive 2 from a routed drive-1 cell: its metal stays, and F, F_N, Z and Z_N are joined
     to the inverters past its ends."""
     names = {"Z": "F", "Z_N": "F_N"}
@@ -841,7 +949,8 @@ def buffered_on(frame, template, placement, shapes, pins, sides):
         # F and F_N enter the new routing at the pair's drains
         return terminal.net in ("F", "F_N") and terminal.kind == "pdiff" and terminal.x in pair
 
-    found = routed(frame, template, buffers, ["Z", "Z_N"], routes, keep, pins + ["Z", "Z_N"])
+    found = routed(frame, template, buffers, ["Z", "Z_N"], routes, keep, pins + ["Z", "Z_N"],
+                   exits)
     return buffers, found
 
 
@@ -866,7 +975,7 @@ def nearest(placement):
     return sorted(range(len(SIDES)), key=wire)
 
 
-def draw(name, gate, template, ports, drive=1, hint=None):
+def draw(name, gate, template, ports, drive=1, hint=None, exits=False):
     """The cell and the placement that routed, as (drive-1 placement, buffer sides).
 
     A hint from an earlier search is tried first; the search then goes on in order of
@@ -890,14 +999,14 @@ def draw(name, gate, template, ports, drive=1, hint=None):
         if count >= LAYOUT_BUDGET:
             break
         placement = candidates[index]
-        shapes = routed(frame, template, placement, routed_pins)
+        shapes = routed(frame, template, placement, routed_pins, exits=exits)
         if shapes is None:
             continue
         found = (index, None)
         if drive == 2:
             for sides in first(SIDES, hint[1]) if hint[1] is not None else nearest(placement):
                 buffers, extra = buffered_on(frame, template, placement, shapes, routed_pins,
-                                             SIDES[sides])
+                                             SIDES[sides], exits)
                 if extra is not None:
                     break
             else:

@@ -6,7 +6,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ebpass.layout.board import covered, spacing
+from ebpass.layout.board import covered, gaps, spacing
 from ebpass.tech import rules as rule_table
 from ebpass.tech.template import SITE_WIDTH, TRACK_PITCH, TRACKS
 from ebpass.views.lef import DIRECTIONS, USES
@@ -224,3 +224,172 @@ def check(macro, table=None):
     failures = [f"{macro.name}/{name}: no access point on the routing grid"
                 for name, found in points.items() if not found]
     return points, failures
+
+
+# ------------------------------------------------------------------------------
+# Metal2 exits
+# ------------------------------------------------------------------------------
+
+# Backtracking steps of the joint choice; a choice left open at the limit fails.
+CHOICE_LIMIT = 100000
+
+
+@dataclass(frozen=True)
+class Exit:
+    """A Via1 landing with its Metal2 pad and the vertical segment that leaves it."""
+
+    pin:        str
+    x:          int
+    y:          int
+    direction:  str
+    pad:        tuple
+    segment:    tuple
+
+    @property
+    def shapes(self):
+        return (self.pad, self.segment)
+
+
+def exit_sizes(table):
+    """Half width, least length and outline margin of an exit segment, in nm."""
+    width = nm(table["M2.a"])
+    length = -(-round(table["M2.d"] * 1e6) // width)
+    margin = -(-nm(table["M2.b"]) // 2)
+    return width // 2, length, margin
+
+
+def segments(x, y, pad_half, sizes):
+    """The segment above and the one below a pad, each counted from the pad's far edge."""
+    half, length, _ = sizes
+    bottom, top = y - pad_half[1], y + pad_half[1]
+    return [("up", (x - half, bottom, x + half, bottom + length)),
+            ("down", (x - half, top - length, x + half, top))]
+
+
+def inside(box, macro, margin):
+    return (box[0] >= margin and box[1] >= margin
+            and box[2] <= macro.width - margin and box[3] <= macro.height - margin)
+
+
+def foreign_metal2(macro, pin):
+    boxes = [box for other in macro.pins.values() if other is not pin
+             for layer, box in other.rects if layer == "Metal2"]
+    return boxes + [box for layer, box in macro.obstructions if layer == "Metal2"]
+
+
+def merges(shapes, own, space):
+    """The pin's own Metal2 either joins the exit or keeps the space from it, because the
+    kit deck measures the space between two pieces of one net too."""
+    for box in own:
+        if any(gaps(box, shape) == (0, 0) for shape in shapes):
+            continue
+        if not clear(box, shapes, space):
+            return False
+    return True
+
+
+def exits(macro, name, table=None):
+    """Every exit of one pin that stays inside the outline and clear of other nets' Metal2."""
+    table = table if table is not None else rule_table.load()
+    pin = macro.pins[name]
+    space = nm(table["M2.b"])
+    sizes = exit_sizes(table)
+    _, metal2_halves = landings(table)
+    others = foreign_metal2(macro, pin)
+    own = [box for layer, box in pin.rects if layer == "Metal2"]
+
+    found = []
+    for x, y in access_points(macro, name, table):
+        for half in metal2_halves:
+            pad = around(x, y, half)
+            for direction, segment in segments(x, y, half, sizes):
+                shapes = (pad, segment)
+                if (all(inside(shape, macro, sizes[2]) and clear(shape, others, space)
+                        for shape in shapes) and merges(shapes, own, space)):
+                    found.append(Exit(name, x, y, direction, pad, segment))
+    return sorted(set(found), key=lambda item: (item.x, item.y, item.direction, item.pad))
+
+
+def conflict(one, other, space):
+    return any(spacing(a, b) < space for a in one.shapes for b in other.shapes)
+
+
+def prune(options, space):
+    """Drop, in rounds, every exit that comes too near every exit left to some other pin.
+
+    Each round decides on the state before it, so that the result does not depend on the
+    order of the pins. A pin left with no exit blocks nothing further.
+    """
+    blockers = {name: set() for name in options}
+    while True:
+        dropped = {}
+        for name, mine in options.items():
+            for candidate in mine:
+                for other, theirs in options.items():
+                    if other == name or not theirs:
+                        continue
+                    if all(conflict(candidate, exit, space) for exit in theirs):
+                        dropped.setdefault(name, set()).add(candidate)
+                        blockers[name].add(other)
+        if not dropped:
+            return blockers
+        for name, gone in dropped.items():
+            options[name] = [exit for exit in options[name] if exit not in gone]
+
+
+def assign(names, options, space, limit=None):
+    """One exit for each pin, pairwise clear, or None; raises LefError past the step limit."""
+    limit = CHOICE_LIMIT if limit is None else limit
+    chosen = {}
+    steps = 0
+
+    def extend():
+        nonlocal steps
+        if len(chosen) == len(names):
+            return True
+        left = [name for name in names if name not in chosen]
+
+        def fitting(name):
+            return [exit for exit in options[name]
+                    if not any(conflict(exit, taken, space) for taken in chosen.values())]
+        name = min(left, key=lambda name: (len(fitting(name)), name))
+        for exit in fitting(name):
+            steps += 1
+            if steps > limit:
+                raise LefError(f"no decision on the pin exits within {limit} steps")
+            chosen[name] = exit
+            if extend():
+                return True
+            del chosen[name]
+        return False
+
+    return dict(chosen) if extend() else None
+
+
+def check_exits(macro, table=None):
+    """An exit for every pin but the supplies, chosen together, and one failure per pin
+    that cannot have one."""
+    table = table if table is not None else rule_table.load()
+    space = nm(table["M2.b"])
+    names = sorted(name for name, pin in macro.pins.items() if pin.use not in SUPPLY_USES)
+    options = {name: exits(macro, name, table) for name in names}
+
+    failures = {name: "no Metal2 exit to a Via2" for name in names if not options[name]}
+    blockers = prune(options, space)
+    for name in names:
+        if name not in failures and not options[name]:
+            others = ", ".join(sorted(blockers[name]))
+            failures[name] = f"every exit comes too near the exits of {others}"
+
+    open_names = [name for name in names if name not in failures]
+    try:
+        chosen = assign(open_names, options, space)
+    except LefError as error:
+        chosen = None
+        failures.update({name: str(error) for name in open_names})
+    if chosen is None:
+        for name in open_names:
+            failures.setdefault(name, f"no exits for {', '.join(open_names)} together")
+        chosen = {}
+    messages = [f"{macro.name}/{name}: {failures[name]}" for name in names if name in failures]
+    return chosen, messages
