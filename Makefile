@@ -85,24 +85,24 @@ swing-deck:
 
 ROUTE_CELLS = build/route-cells
 ROUTE_LEF  ?= $(OUT)
+ROUTED      = $(CELLS:%=$(ROUTE_CELLS)/%/routed.def)
 
 .PHONY: route-cells
 
-# each cell over its flipped copy, routed by OpenROAD in its own folder; every cell is
-# run before the target fails on any violation
-route-cells: cells
-	rm -rf $(ROUTE_CELLS)
-	failed=""; \
-	for cell in $(CELLS); do \
-	    mkdir -p $(ROUTE_CELLS)/$$cell; \
-	    ( cd $(ROUTE_CELLS)/$$cell && CELL=$$cell CELL_LEF=$(CURDIR)/$(ROUTE_LEF)/$$cell.lef \
-	        SITE_LEF=$(CURDIR)/$(OUT)/ebpass_site.lef \
-	        openroad -no_init -no_splash -exit $(CURDIR)/flow/cells/route.tcl > route.log 2>&1 ) \
-	        || failed="$$failed $$cell"; \
-	    grep -h '^route-cells ' $(ROUTE_CELLS)/$$cell/route.log \
-	        || echo "route-cells $$cell: no violation count, see $(ROUTE_CELLS)/$$cell/route.log"; \
-	done; \
-	test -z "$$failed" || { echo "route-cells failed:$$failed"; exit 1; }
+route-cells: $(ROUTED)
+	@cat $(CELLS:%=$(ROUTE_CELLS)/%/count)
+
+# one cell over its flipped copy, routed by OpenROAD in its own folder; route.tcl
+# fails on any violation and writes routed.def last
+$(ROUTE_CELLS)/%/routed.def: $(OUT)/%.gds flow/cells/route.tcl flow/tracks.tcl
+	rm -rf $(ROUTE_CELLS)/$*
+	mkdir -p $(ROUTE_CELLS)/$*
+	cd $(ROUTE_CELLS)/$* && CELL=$* CELL_LEF=$(CURDIR)/$(ROUTE_LEF)/$*.lef \
+	    SITE_LEF=$(CURDIR)/$(OUT)/ebpass_site.lef \
+	    openroad -no_init -no_splash -exit $(CURDIR)/flow/cells/route.tcl > route.log 2>&1 \
+	    || { grep -h '^route-cells ' $(ROUTE_CELLS)/$*/route.log || tail -n 5 $(ROUTE_CELLS)/$*/route.log; \
+	         rm -f $@; exit 1; }
+	grep -h '^route-cells ' $(ROUTE_CELLS)/$*/route.log > $(ROUTE_CELLS)/$*/count
 
 # ------------------------------------------------------------------------------
 # lu8 testbench and reference
@@ -200,17 +200,23 @@ GDS_MAP   = $(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.map
 .PHONY: block
 
 # the tiled netlist, placed and routed by OpenROAD in a fresh run folder, then the
-# cell layouts merged into the routed GDS
-block: $(MACRO)/lu8_block.v
+# cell layouts merged into the routed GDS; the run's figures go to figures.txt
+block: $(BLOCK)/lu8_block.gds
+
+$(BLOCK)/lu8_block.gds: $(MACRO)/lu8_block.v flow/block/route.tcl flow/block/merge.py flow/tracks.tcl
 	rm -rf $(BLOCK)
 	mkdir -p $(BLOCK)
 	BLOCK_INPUTS=$(MACRO) BLOCK_CELLS=$(OUT) BLOCK_RUN=$(BLOCK) \
+	    /usr/bin/time -f "block routing %e s wall, %U s user, %S s system" -o $(BLOCK)/time.txt \
 	    openroad -no_init -no_splash -exit flow/block/route.tcl > $(BLOCK)/route.log 2>&1 \
 	    || { tail -n 30 $(BLOCK)/route.log; exit 1; }
-	grep -E '^(violations|access points off track) ' $(BLOCK)/route.log
+	grep -E '^(violations|access points off track|block) ' $(BLOCK)/route.log > $(BLOCK)/figures.txt
+	cat $(BLOCK)/time.txt >> $(BLOCK)/figures.txt
 	$(PYTHON) flow/block/merge.py --def $(BLOCK)/lu8_block.def --top lu8_block --map $(GDS_MAP) \
 	    --lef $(TECH_LEF) $(OUT)/ebpass_site.lef $(CELLS:%=$(OUT)/%.lef) \
-	    --gds $(GDS) --out $(BLOCK)/lu8_block.gds
+	    --gds $(GDS) --out $(BLOCK)/merged.gds
+	mv $(BLOCK)/merged.gds $@
+	cat $(BLOCK)/figures.txt
 
 # ------------------------------------------------------------------------------
 # Sign-off
@@ -229,9 +235,9 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v -E '^\s*(#|$$)' signoff/pending
 
-# the testbench runs beside the two reference flows
+# the testbench, the routing runs and the two reference flows side by side
 test: cells char build/doc/cells pending
-	$(MAKE) -j 3 sim reference
+	$(MAKE) -j 4 sim reference block route-cells
 	$(EBPASS) check
 	PYTHONPATH=src $(PYTHON) -m pytest -q tests
 	$(SIGNOFF) run $(CONFIG)
