@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 from dataclasses import dataclass
-from itertools import permutations, product
+from itertools import islice, permutations, product
 
 from ebpass.layout.board import NM, Board, box, nm, span
 from ebpass.layout.draw import Painter
@@ -217,10 +217,13 @@ def inverter_shapes(frame, plan, inputs, outputs, x0):
 
 class LaneRouter(Router):
     """Each net on one Metal2 lane, reached by Via1 from its posts; pins on Metal1 pads at
-    grid points, stretched from a post. A pin's pad does not depend on the lanes, so its
-    Metal2 exit is reserved before them."""
+    grid points, stretched from a post.
 
-    pins_follow_nets = False
+    With exits, a pin of one post reserves a Metal2 exit, and a pin with a lane of its own
+    keeps that lane on a Metal1 track, where a Via2 can land on it, and places its pad
+    after the lane."""
+
+    pins_follow_nets = True
 
     def __init__(self, frame, plan, board, terminals, pins, budget=ROUTE_BUDGET, exits=False):
         super().__init__(frame, board, terminals, pins, budget, exits)
@@ -273,7 +276,26 @@ class LaneRouter(Router):
 
     def lanes(self, net):
         # lanes nearest the middle of the cell height first spread the nets evenly
-        return sorted(self.plan.levels, key=lambda y: (abs(y - self.frame.height // 2), y))
+        levels = sorted(self.plan.levels, key=lambda y: (abs(y - self.frame.height // 2), y))
+        if self.exits and net in self.pins:
+            # a pin's own lane takes its Via2, so it stays on a Metal1 track
+            levels = [y for y in levels if y % self.frame.track == 0]
+        return levels
+
+    def reserved(self, x, y, net):
+        """Metal2 exits for a pin of one post; a pin on its own lane keeps the Via1 landing
+        alone."""
+        if self.exits and len(self.terminals[net]) == 1:
+            return self.frame.exits(x, y, net, self.width)
+        return [[self.frame.keepout(x, y, net)]]
+
+    def blocked(self, shapes):
+        """Number of lane levels that the keep-outs of a pin close to other nets."""
+        space, half = self.board.space["Metal2"], self.frame.metal2_half
+        keepouts = [shape for shape in shapes if shape.role == "keepout"]
+        low, high = min(s.y0 for s in keepouts), max(s.y1 for s in keepouts)
+        return sum(1 for level in self.plan.levels
+                   if level - half - space < high and level + half + space > low)
 
     def order(self):
         nets = [net for net, posts in self.terminals.items() if len(posts) > 1]
@@ -281,11 +303,15 @@ class LaneRouter(Router):
                                                - min(p.x for p in self.terminals[net])), net))
 
     def pin_plans(self, net):
-        """A pad on a grid point of a Metal1 track, joined to one post by a short run."""
+        """A pad on a grid point of a Metal1 track, joined to one post by a short run; those
+        whose keep-outs cross the fewest lanes first."""
         frame = self.frame
         half_x, half_y = frame.via + frame.via_end, frame.via + frame.via_side
         tracks = [frame.track * index for index in range(1, round(frame.height / frame.track))]
-        for y in sorted(tracks, key=lambda y: -y):
+        # a pin on its own lane lands on it
+        lane = self.routes.get(net)
+        found = []
+        for y in sorted(tracks, key=lambda y: (not lane or y != lane[1], -y)):
             for post in self.terminals[net]:
                 stretched = self.column(post, y - frame.wire, y + frame.wire)
                 if stretched is None:
@@ -298,7 +324,10 @@ class LaneRouter(Router):
                         right = max(x + wide, post.x + frame.wire)
                         pad = span("Metal1", left, y - tall, right, y + tall, net)
                         for reserved in self.reserved(x, y, net):
-                            yield [stretched, pad] + reserved
+                            found.append([stretched, pad] + reserved)
+        if len(self.terminals[net]) > 1:
+            return found
+        return sorted(found, key=self.blocked)
 
 
 # ------------------------------------------------------------------------------
@@ -306,35 +335,30 @@ class LaneRouter(Router):
 # ------------------------------------------------------------------------------
 
 def arrangements(gate):
-    """Tile rows to try: leaf pairs that share a pass input, the two output multiplexers and
-    the inverters, in every order of those blocks and every mirror."""
+    """Tile rows to try: the four leaf tiles in every order and mirror, neighbours that
+    share a pass input on one column, then the two output multiplexers and the inverters in
+    every order, each output tile mirrored or not."""
     f_tiles = tiles(gate.tree, "F", "f")
     fbar_tiles = tiles(gate.tree.complemented(), "F_N", "fb")
     leaves = f_tiles[:-1] + fbar_tiles[:-1]
-    pairs = []
-    for first, second in permutations(leaves, 2):
-        for a, b in product((first, mirrored(first)), (second, mirrored(second))):
-            if a.right == b.left:
-                pairs.append([a, b])
-    splits = []
-    for one in pairs:
-        for other in pairs:
-            if len({tile.middle for tile in one + other}) == 4 and [other, one] not in splits:
-                splits.append([one, other])
     tops = [f_tiles[-1], fbar_tiles[-1]]
-    for one, other in splits:
-        for mirrors in product((False, True), repeat=2):
-            blocks = [one, other] + [[mirrored(t) if m else t] for t, m in zip(tops, mirrors)]
-            for order in permutations(blocks + [INVERTERS]):
-                for aligned in product((1, 3), repeat=2):
-                    moves, index = [], 0
-                    for block in order:
-                        if block != INVERTERS and len(block) == 1:
-                            moves.append(aligned[index])
-                            index += 1
-                        else:
-                            moves.append(0)
-                    yield list(order), tuple(moves)
+    for order in permutations(leaves):
+        for mirrors in product((False, True), repeat=len(order)):
+            blocks = []
+            for tile, mirror in zip(order, mirrors):
+                tile = mirrored(tile) if mirror else tile
+                if blocks and blocks[-1][-1].right == tile.left:
+                    blocks[-1].append(tile)
+                else:
+                    blocks.append([tile])
+            for top_mirrors in product((False, True), repeat=2):
+                outputs = [[mirrored(t) if m else t] for t, m in zip(tops, top_mirrors)]
+                for tail in permutations(outputs + [INVERTERS]):
+                    for aligned in product((1, 3), repeat=2):
+                        moves = iter(aligned)
+                        row = blocks + list(tail)
+                        yield row, tuple(0 if block in blocks or block == INVERTERS
+                                         else next(moves) for block in row)
 
 
 def density(terminals):
@@ -343,6 +367,24 @@ def density(terminals):
              if len(posts) > 1]
     xs = sorted({x for span in spans for x in span})
     return max((sum(1 for low, high in spans if low <= x < high) for x in xs), default=0)
+
+
+def crowded(frame, plan, terminals, pins, width):
+    """Pins without a grid column, within a site of one of their posts, that leaves the two
+    Metal2 levels of an exit free of other nets' lanes."""
+    pad = frame.via + frame.metal2_end
+    reach = 2 * pad + nm(frame.rules["M2.b"])
+    spans = {net: (min(post.x for post in posts), max(post.x for post in posts))
+             for net, posts in terminals.items() if len(posts) > 1}
+    columns = range(frame.pin_x0, width, frame.site)
+    found = []
+    for pin in pins:
+        counts = [sum(1 for net, (low, high) in spans.items()
+                      if net != pin and low - reach < x < high + reach)
+                  for post in terminals[pin] for x in columns if abs(x - post.x) <= frame.site]
+        if min(counts, default=len(plan.levels)) > len(plan.levels) - 2:
+            found.append(pin)
+    return found
 
 
 def place(frame, plan, row, inverters, aligned=(), with_shapes=True):
@@ -398,28 +440,50 @@ def place(frame, plan, row, inverters, aligned=(), with_shapes=True):
     return unique, terminals, width
 
 
-def draw(name, gate, template, ports, hint=None, exits=False):
-    """The cell and the index of the row that routed, or RecipeError.
+def single(terminals, pins):
+    """Pins of one post, which have no Metal2 lane of their own to take a Via2."""
+    return [pin for pin in pins if len(terminals[pin]) == 1]
 
-    Rows are tried narrowest and least crowded first, the hinted one before them.
+
+def search_order(frame, plan, gate, inverters, pins, exits):
+    """Indices into the arrangements, least crowded, least dense and narrowest first."""
+    keys = []
+    for index, (row, aligned) in enumerate(arrangements(gate)):
+        _, terminals, width = place(frame, plan, row, inverters, aligned, with_shapes=False)
+        found = crowded(frame, plan, terminals, single(terminals, pins), width) if exits else []
+        keys.append((len(found), density(terminals), width, index))
+    return [key[-1] for key in sorted(keys)]
+
+
+def draw(name, gate, template, ports, hint=None, exits=False):
+    """The cell and the index of the arrangement that routed, or RecipeError.
+
+    The hinted arrangement is tried first, then the others in search order.
     """
     frame = Frame(template)
     plan = Plan(frame)
     pins = [port for port in ports if port not in ("VDD", "VSS")]
     inverters = {"F_N": "Z", "F": "Z_N"}
-    rows = []
-    for row, aligned in arrangements(gate):
-        _, terminals, width = place(frame, plan, row, inverters, aligned, with_shapes=False)
-        rows.append((density(terminals), width, len(rows), row, aligned))
-    rows.sort(key=lambda item: item[:3])
-    order = list(range(len(rows)))
-    if hint is not None and 0 <= hint < len(rows):
-        order.remove(hint)
-        order.insert(0, hint)
-    for count, index in enumerate(order):
-        if count >= LAYOUT_BUDGET:
-            break
-        row, aligned = rows[index][3:]
+
+    def candidates():
+        if hint is not None and hint >= 0:
+            found = next(islice(arrangements(gate), hint, None), None)
+            if found is not None:
+                yield hint, found
+        rows = None
+        for index in search_order(frame, plan, gate, inverters, pins, exits):
+            if index == hint:
+                continue
+            rows = rows or list(arrangements(gate))
+            yield index, rows[index]
+
+    row, aligned = next(arrangements(gate))
+    _, terminals, _ = place(frame, plan, row, inverters, aligned, with_shapes=False)
+    missing = [pin for pin in pins if pin not in terminals]
+    if missing:
+        raise RecipeError(f"no device on {', '.join(missing)}")
+
+    for index, (row, aligned) in islice(candidates(), LAYOUT_BUDGET):
         fixed, terminals, width = place(frame, plan, row, inverters, aligned)
         board = Board(template.rules, width, frame.height, shared_keepouts=not exits)
         cell = CellLayout(name, width / NM, frame.height / NM)
@@ -429,9 +493,6 @@ def draw(name, gate, template, ports, hint=None, exits=False):
             raise RecipeError(f"the tiles of {name} break a spacing rule")
         start = len(board.shapes)
         board.place(fixed)
-        missing = [pin for pin in pins if pin not in terminals]
-        if missing:
-            raise RecipeError(f"no device on {', '.join(missing)}")
         router = LaneRouter(frame, plan, board, terminals, pins, exits=exits)
         if not router.route() or small_pieces(frame, board.shapes):
             continue
