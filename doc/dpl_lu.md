@@ -73,25 +73,44 @@ contacts. The select that gates the nMOS beside the left column also gates the p
 right one, and crosses between them in GatPoly above the nMOS gates. Its complement gates the
 other two devices and crosses on Metal1 under the nMOS row, from a gate contact below the row
 to a pMOS gate contact in the gap. The gate columns are 0.415 um from the risers, so that a Via1
-landing on a riser keeps M1.b from a gate contact. Leaf tiles that share a source (A or A_N)
-share its column. The inverters share one supply column and take F and F_N on straight gates.
+landing on a riser keeps M1.b from a gate contact. Neighbouring leaf tiles that share a source
+(A or A_N) share its column. The inverters share one supply column and take F and F_N on
+straight gates.
 
 Every net is joined on one Metal2 lane at 0.42, 0.84, 1.26, 1.68, 2.11, 2.52 or 2.94 um by Via1
 landings on its risers and gate posts. The lane at 2.11 um sits at the gate contacts of the
 tiles, because no lane fits between 1.68 and 2.52 um at the contacts' height otherwise. Every
-pin holds a Via1 landing on the Metal2 and Metal1 track grid. The recipe
-(`src/ebpass/layout/dpl.py`) tries the orders and mirrors of the tile blocks, narrowest and
-least crowded first, and records the one that routed in the hints file.
+pin holds a Via1 landing on the Metal2 and Metal1 track grid. A router must be able to reach
+each pin from Metal3, and this is done in one of two ways, given below.
 
-The built cell is 14.40 um wide (30 sites) and 48.38 um2, from `ebpass cell dpl_lu` at commit
-f4b4415. The kit has no logic-unit cell. Its nearest single-rail form is a `sg13g2_mux4_1`
-selecting among `sg13g2_xor2_1`, `sg13g2_or2_1` and `sg13g2_nand2_1` (and a tie-low cell for
-the 11 row), with a `sg13g2_inv_1` for the complement output. The areas below add up the SIZE
-of each MACRO in the kit's LEF, with the tie cell left out.
+| Pin | Access from Metal3 |
+|-----|--------------------|
+| with a lane of its own (two or more posts) | Via2 on its own lane, which stays on a Metal1 track (never at 2.11 um) |
+| of one post (a shared column or an inverter output) | Metal2 exit reserved while the cell is routed: the Via1 pad and 0.72 um of its Metal2 track above or below it, inside the outline by half of M2.b |
+
+An exit crosses two or three lane levels, so a pin of one post needs a column, within a site of
+its post, that leaves two levels free of other nets' lanes. In a row of two shared leaf pairs
+the second pair's column carries six other lanes, which is why the leaf tiles are placed one by
+one. The recipe (`src/ebpass/layout/dpl.py`) tries the four leaf tiles in every order and
+mirror, followed by the two output tiles and the inverters in every order, each output tile
+moved so that one of its gate posts lies on a Metal2 track. The rows are searched with no
+crowded pin first, then least dense and narrowest. The row that routed is recorded in the hints
+file as its index among the arrangements, so that a build routes it directly. The built row
+holds, from left to right, the A_N pair, the two A tiles apart, the F and F_N output tiles and
+the inverters, so A has a lane and A_N, Z and Z_N keep exits.
+
+The built cell is 15.36 um wide (32 sites) and 51.61 um2, from `ebpass cell dpl_lu` at commit
+c019827. It routes over its flipped copy with no violation in the per-cell flow
+(`flow/cells/route.tcl`). It is two sites wider than the rows of two shared leaf pairs, because
+no narrower arrangement that the recipe tries leaves every pin of one post a column with room
+for an exit. The kit has no logic-unit cell. Its nearest single-rail form is a `sg13g2_mux4_1`
+selecting among `sg13g2_xor2_1`, `sg13g2_or2_1` and `sg13g2_nand2_1` (and a tie-low cell for the
+11 row), with a `sg13g2_inv_1` for the complement output. The areas below add up the SIZE of
+each MACRO in the kit's LEF, with the tie cell left out.
 
 | Form | Area (um2) |
 |------|------------|
-| `dpl_lu` | 48.38 |
+| `dpl_lu` | 51.61 |
 | mux4_1 + xor2_1 + or2_1 + nand2_1 | 68.95 |
 | the same with inv_1 for Z_N | 74.39 |
 
@@ -107,6 +126,7 @@ The checks of the cell are listed below.
 |-------|-----|--------|
 | Switch-level proof of both networks against Table 1, on all 16 vectors, with full swing (a pMOS path for every high, an nMOS path for every low) | `ebpass check`, `tests/test_dpl.py` | pass |
 | drc, lvs, pex, lef, original and logic at both corners, abutment with every cell | `signoff run signoff/ebpass.toml` | pass |
+| Routing of the cell over its flipped copy, every pin on a block pin at the die edge | `flow/cells/route.tcl` | 0 violations |
 | Full swing at slow_1p08V_125C on F and F_N | swing bench (*ebpass full-swing bench*, section 3), commit c1e3168 | lowest high 99.9996 %, highest low 0.0001 %, both at A = B = S0 = S1 = 0 |
 
 Two deliberate bugs stand against the cell. `dpl_lu_s0_s1_recipe` swaps S0 and S1 on the gates
