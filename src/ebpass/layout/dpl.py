@@ -293,7 +293,7 @@ class LaneRouter(Router):
         """Number of lane levels that the keep-outs of a pin close to other nets."""
         space, half = self.board.space["Metal2"], self.frame.metal2_half
         keepouts = [shape for shape in shapes if shape.role == "keepout"]
-        low, high = min(s.y0 for s in keepouts), max(s.y1 for s in keepouts)
+        low, high = min(shape.y0 for shape in keepouts), max(shape.y1 for shape in keepouts)
         return sum(1 for level in self.plan.levels
                    if level - half - space < high and level + half + space > low)
 
