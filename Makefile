@@ -210,7 +210,8 @@ $(BLOCK)/lu8_block.gds: $(MACRO)/lu8_block.v flow/block/route.tcl flow/block/mer
 	    /usr/bin/time -f "block routing %e s wall, %U s user, %S s system" -o $(BLOCK)/time.txt \
 	    openroad -no_init -no_splash -exit flow/block/route.tcl > $(BLOCK)/route.log 2>&1 \
 	    || { tail -n 30 $(BLOCK)/route.log; exit 1; }
-	grep -E '^(violations|access points off track|block) ' $(BLOCK)/route.log > $(BLOCK)/figures.txt
+	{ grep -E '^(violations|access points off track|block) ' $(BLOCK)/route.log; \
+	  grep -E '^Total (wire length|number of vias) = ' $(BLOCK)/route.log | tail -n 2; } > $(BLOCK)/figures.txt
 	cat $(BLOCK)/time.txt >> $(BLOCK)/figures.txt
 	$(PYTHON) flow/block/merge.py --def $(BLOCK)/lu8_block.def --top lu8_block --map $(GDS_MAP) \
 	    --lef $(TECH_LEF) $(OUT)/ebpass_site.lef $(CELLS:%=$(OUT)/%.lef) \

@@ -85,8 +85,8 @@ given in the table below.
      - high
      - The rail is 0.26 um, derived from V1.a, V1.c, M1.b and M1.e, and the macro's followpins
        are no wider than the cell rails.
-     - Template test, ``drc`` and ``abutment`` on each cell (stage 1). DRC of the routed block is
-       added in stage 6.
+     - Template test, ``drc`` and ``abutment`` on each cell (stage 1), and signoff's ``routed``
+       check, which runs DRC on the routed block of ``make block`` (stage 6).
    * - R4
      - An S0/S1 swap in the dpl_lu recipe fails ``lvs`` but no testbench of the Verilog models,
        and the same swap in the model fails the testbench but not ``lvs``.
@@ -283,10 +283,9 @@ or run that covers each one are given in the table below.
      - medium
      - Every lu8 output port is driven by a drive-2 cell, and drive-1 outputs of that row feed
        control inputs of other cells.
-     - The family-rule test on the lu8 netlist (``tests/test_macro.py``). Its run on the routed
-       block's netlist as OpenROAD writes it is a listed miss until the block routes. The pin
-       roles it reads are recorded with each cell and checked against its networks by
-       ``tests/test_passnet.py``.
+     - The family-rule test on the lu8 netlist and on the routed block's netlist as OpenROAD
+       writes it (``tests/test_macro.py``). The pin roles it reads are recorded with each cell
+       and checked against its networks by ``tests/test_passnet.py``.
    * - R14
      - The kit's technology LEF puts Metal2 at a 0.48 um pitch from offset 0, half a pitch from
        every pin, and the ORFS platform uses a 0.48 um Metal1 pitch and a 0.42 um Metal2 pitch,
@@ -296,7 +295,7 @@ or run that covers each one are given in the table below.
        crosses an inner Metal1 track, and every OpenROAD run on ebpass cells writes its own
        tracks.
      - ``tests/test_pin_grid.py`` on every built LEF, with hand-made pins moved 0.01 um off
-       the grid. The routed block, which reports access points off a track, is a pending row.
+       the grid, and ``make block``, which reports 0 access points off a track.
 
 The review also checked the items below and found them sound. None of them has a test of its
 own yet.
@@ -333,9 +332,9 @@ plan and the test or run that covers each one are given in the table below.
      - high
      - The physical flow is built on the ripple lu8 first, and a pin-exit rule asks for
        vertical Metal2 to leave every pin.
-     - ``make block``, which must end detailed routing with 0 violations, and signoff's
-       ``routed`` check. Detailed routing has not yet ended with 0 violations on the drawn
-       cells, so both stand as the pending rows ``ebpass:routed`` and ``brief:make:block``.
+     - ``make block``, which must end detailed routing with 0 violations (it does after 6
+       iterations, *ebpass lu8 macro*, section 5), and signoff's ``routed`` check, which
+       passes DRC and LVS of the routed block.
    * - R16
      - The pin-exit rule as first written passed pins that cannot reach Via2 in a tiled block
        (``dpl_lu`` Z under B's Metal2, S and B of ``dcvspg_mux2_x2`` in one column under
@@ -343,9 +342,9 @@ plan and the test or run that covers each one are given in the table below.
      - high
      - The exit segment stays inside the outline, other pins' Via1 pads count as Metal2, and
        every cell is routed over its own flipped copy to Metal3 before tiling.
-     - ``make route-cells``, which ends with violations on ``dcvspg_mux2``,
-       ``dcvspg_fa_carry``, ``dcvspg_fa_carry_x2`` and ``dpl_lu``, and the exit check of
-       the cell pins. Both stand as the pending row ``brief:template:pin_access``.
+     - ``make route-cells``, which ends with 0 violations on every cell, and the exit check of
+       ``tests/test_pin_grid.py`` on every built LEF, which also keeps the views of the cells
+       before the exits (the R16 pins and the probe's hotspots) as cases that must fail.
    * - R17
      - ``dcvspg_fa_sum_x2`` cannot meet a 4-site limit over its drive-1 cell, because its
        network's gate contacts sit in the pMOS band.

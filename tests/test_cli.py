@@ -300,4 +300,4 @@ def test_logic_unit_writes_views(capsys, tmp_path):
     code, output, errors = run(capsys, "cell", "dpl_lu", "--drive", 1, "--out", out)
     assert (code, errors) == (0, "")
     assert sorted(tree(out)) == ["dpl_lu.gds", "dpl_lu.lef", "dpl_lu.v"]
-    assert "dpl_lu: 14.40 x 3.36 um" in output
+    assert "dpl_lu: 15.36 x 3.36 um" in output

@@ -114,8 +114,6 @@ def test_generated_netlists_keep_the_rules(bits):
 
 
 # OpenROAD writes this netlist from the routed database; make block runs first.
-@pytest.mark.xfail(strict=True, reason="listed miss: detailed routing of the block ends with "
-                   "violations, so make block writes no routed netlist yet")
 def test_routed_block_netlist_keeps_the_rules():
     if not ROUTED.is_file():
         pytest.fail(f"no routed netlist at {ROUTED}, run make block first")

@@ -128,7 +128,8 @@ puts "access points off track $off"
 # Results
 # ------------------------------------------------------------------------------
 
-# figures of the routed block, one line each
+# figures of the routed block, one line each; the detailed router has printed
+# the wire length and the vias
 set block      [ord::get_db_block]
 set die        [$block getDieArea]
 set core       [$block getCoreArea]
@@ -137,12 +138,6 @@ foreach inst [$block getInsts] {
     set master [$inst getMaster]
     set cell_area [expr {$cell_area + [$master getWidth] * [$master getHeight]}]
 }
-set wire 0
-foreach net [$block getNets] {
-    if {[$net getSigType] eq "SIGNAL" && [$net getWire] ne "NULL"} {
-        set wire [expr {$wire + [[$net getWire] getLength]}]
-    }
-}
 set dbu2 [expr {double([$block getDbUnitsPerMicron]) ** 2}]
 set core_area [expr {[$core dx] * [$core dy] / $dbu2}]
 puts [format "block die %.2f x %.2f um" [ord::dbu_to_microns [$die dx]] [ord::dbu_to_microns [$die dy]]]
@@ -150,7 +145,6 @@ puts [format "block core %.2f x %.2f um, %.1f um2" [ord::dbu_to_microns [$core d
     [ord::dbu_to_microns [$core dy]] $core_area]
 puts [format "block cells %d, %.1f um2, utilisation %.1f %%" [llength [$block getInsts]] \
     [expr {$cell_area / $dbu2}] [expr {100.0 * $cell_area / $dbu2 / $core_area}]]
-puts [format "block signal wire %.1f um" [ord::dbu_to_microns $wire]]
 
 write_db      $run/6_final.odb
 write_def     $run/$design.def

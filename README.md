@@ -48,11 +48,12 @@ The lu8 slice is described once in RTL (rtl/lu8.v), which is also the reference 
 rtl/lu8_dual.v wraps it with the complement ports of the dual-rail macro. `make sim` runs the
 self-checking testbench tb/lu8_tb.v on both under Icarus, and on the gate-level netlist that
 `ebpass macro lu8` writes, with the cells' Verilog models (`make sim-gates`, 4096 fixed-seed
-vectors on each select code). `make block` places that netlist as the tiler gives it and routes
-it with OpenROAD on Metal1 to Metal4 (flow/block), and `make route-cells` routes each cell over
-its own flipped copy to Metal3 (flow/cells). Neither is part of `make test` yet, because detailed
-routing still ends with violations at cell pins (signoff/pending). The macro, its tiling and
-its routing are described in *ebpass lu8 macro*. `make reference` maps the RTL onto
+vectors on each select code). `make block` places that netlist as the tiler gives it, routes
+it with OpenROAD on Metal1 to Metal4 (flow/block) and merges the cell layouts into its GDS, which
+signoff's `routed` check takes through the kit's DRC and LVS. `make route-cells` routes each cell
+over its own flipped copy to Metal3 (flow/cells). Both fail unless detailed routing ends with 0
+violations, and both are part of `make test`. The macro, its tiling and its routing are
+described in *ebpass lu8 macro*. `make reference` maps the RTL onto
 `sg13g2_stdcell` with OpenROAD-flow-scripts at a delay-driven and an area-driven setting and
 writes their area, worst delay and energy per operation, and `signoff run signoff/lu8_ref.toml`
 signs off the delay-driven layout. `make sweep` repeats the searches behind both settings, and
@@ -104,5 +105,6 @@ The project needs the tools below.
 | OpenSTA (`sta`) | worst delay and power of the reference |
 | Verilator | the testbench and gate-level runs inside `signoff` |
 | Python 3.11 with gdstk and pytest | the `ebpass` package and its tests |
+| GNU time (`/usr/bin/time`, Debian package `time`) | the run time of the routed block |
 
 The PDK is read from `$PDK_ROOT/ihp-sg13g2`.

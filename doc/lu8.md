@@ -81,33 +81,49 @@ placed on Metal3 and Metal4 at the block's edge. The cells' rails are joined by 
 of their own width to a ring on Metal3 and Metal4, whose Metal4 sides are the VDD and VSS pins.
 Signals and supply are routed on Metal1 to Metal4, which leaves Metal5 and above to the level
 above. The target fails unless detailed routing ends with 0 violations in OpenROAD's own count,
-and it reports every pin access point that lies off a track.
+and it reports every pin access point that lies off a track. The figures of the run are written
+to build/block/figures.txt, and signoff's `routed` check runs DRC and LVS of the merged GDS on
+the kit's decks.
 
-`make route-cells` routes each cell over its own flipped copy, every pin joined to the same pin
-of the copy and to a block pin on Metal3, with Metal1 to Metal3 (flow/cells/route.tcl). Each cell
-must end with 0 violations before a block of it can be expected to route.
+The block routes because every cell pin can be left on Metal2 to a Via2 (*ebpass row template*,
+section 5). A pin on a Metal1 pad keeps a clear vertical Metal2 segment of at least 0.72 um above
+or below its Via1 landing, inside the outline, and a pin whose own Metal2 lane lies on a Metal3
+track takes a Via2 on that lane. `make route-cells` routes each cell over its own flipped copy,
+every pin joined to the same pin of the copy and to a block pin on Metal3, with Metal1 to Metal3
+(flow/cells/route.tcl), one OpenROAD run a cell in its own folder, and fails on any violation.
+Both targets are part of `make test`.
+
+A Metal2 blockage over the whole cell but the exits, drawn as OBS in each cell LEF, was tried as
+a way to steer the router. Because it also took away the vertical Metal2 that the flipped-copy
+route needs, every cell so drawn ended that route with 13 to 38 violations, and it was dropped.
 
 ## 5. Figures
 
-The tile figures below are those that `ebpass macro lu8 --bits 8` gives from the cell LEFs of
-this release. The reference figures are those of *ebpass comparison with the kit*, section 3.
+The figures below come from `make block` on the cells of this release. The reference figures
+are those of *ebpass comparison with the kit*, section 3.
 
 | Figure | lu8 | Reference, delay-driven | Reference, area-driven |
 |--------|-----|-------------------------|------------------------|
-| Size | 58.08 x 26.88 um (8 rows) | | |
-| Cell area | 1561.2 um2 | 2110.1 um2 | 1152.1 um2 |
-| Core area | 1561.2 um2 (rows fully abutted) | 4225.7 um2 | 1257.4 um2 |
+| Tile size | 59.52 x 26.88 um (8 rows) | | |
+| Cell area | 1599.9 um2 | 2110.1 um2 | 1152.1 um2 |
+| Core area | 1599.9 um2 (rows fully abutted) | 4225.7 um2 | 1257.4 um2 |
 
-The routed block holds lu8 and the extra row (44 cells, 1669.2 um2 of cells) in a core of
-58.08 x 30.24 um (1756.3 um2, 95.0 % utilised) and a die of 65.76 x 36.96 um (2430.5 um2).
-Detailed routing of this block has not yet ended with 0 violations in any run made here. On
-the committed cells the run still held 19 to 31 violations between its 50th and 58th iterations,
-when it was stopped, and the probe of finding R15 in *ebpass design review* placed such violations at
-cell pins on Metal2. `make route-cells` ends with violations on `dcvspg_mux2` (1),
-`dcvspg_fa_carry` (5), `dcvspg_fa_carry_x2` (1) and `dpl_lu` (2). The wire length, the routing
-time and the block's DRC and LVS are therefore not given, and the rows `ebpass:routed`,
-`brief:make:block` and `brief:template:pin_access` of signoff/pending stay open. The cells must
-first leave every pin a clear vertical Metal2 segment of at least 0.72 um to a Via2.
+The routed block holds lu8 and the extra row. Its figures are listed below.
+
+| Figure | Value |
+|--------|-------|
+| Die | 67.20 x 36.96 um (2483.7 um2) |
+| Core | 59.52 x 30.24 um (1799.9 um2) |
+| Cells | 44, 1711.2 um2 |
+| Utilisation | 95.1 % |
+| Signal wire | 3144 um, 636 vias |
+| Detailed routing | 0 violations after 6 iterations, 0 access points off a track |
+| Run time | 46.7 s wall, 1.3 core-minutes |
+
+A bit of lu8 holds 200.0 um2 of cells, against the 157 um2 a bit that the reference's least
+core area gives over eight bits. Three cells grew by one site for their pin exits
+(`dcvspg_xor2`, `dcvspg_mux2` and `dcvspg_fa_carry`) and `dpl_lu` by two, which took the tile
+from 1561.2 um2 to 1599.9 um2.
 
 ## 6. Verification
 
@@ -119,6 +135,6 @@ same run must then report mismatches. signoff cannot run this testbench itself, 
 bench of a cell library must read a cell's SPICE netlist (the 'tool:' row
 `ebpass:spec:lu8_gate_level`).
 
-The family rules are checked on lu8.v and on the routed block's netlist by tests/test_macro.py,
-together with a planted netlist that breaks each rule. The check on the routed block's netlist
-is a listed miss until the block routes.
+The family rules are checked on lu8.v and on the netlist that OpenROAD writes from the routed
+block (build/block/lu8_block.v) by tests/test_macro.py, together with a planted netlist that
+breaks each rule.
