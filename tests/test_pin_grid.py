@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from ebpass.layout import stack
-from ebpass.layout.board import Board
+from ebpass.layout.board import Board, Rect
 from ebpass.tech import rules
 from ebpass.tech import template as row_template
 from ebpass.tech.template import TRACK_PITCH
@@ -232,10 +232,6 @@ def moved_obstruction(macro, index, dy):
 # Listed misses: cells whose pins keep the Via1 landing alone (LANDINGS_ONLY of
 # src/ebpass/layout/library.py).
 NO_EXITS = {
-    "dcvspg_xor2":         "no placement of 3.84 um or less routes with an exit at every pin, "
-                           "and a wider cell would lose the area below the kit's sg13g2_xor2_1",
-    "dcvspg_fa_carry":     "none of the 936 placements of the carry cell routes within the "
-                           "router's budget with an exit reserved at every pin",
     "dcvspg_fa_carry_x2":  "none of the 936 drive-1 placements of the carry cell routes within "
                            "the router's budget with an exit at each of its six inputs",
     "dpl_lu":              "in every tile row some pin has 6 other nets' Metal2 lanes across "
@@ -259,17 +255,18 @@ def test_built_cell_exits(path):
 # Views of the cells before the exits, with the pins that the check turns down. The
 # routing probe of the 8-bit slice found its Metal2 shorts at dpl_lu (x 5.0 to 6.0 um,
 # y 0.4 to 1.1 um, pin A_N), at y = 2.52 um in dcvspg_fa_sum_x2 and at the S and B
-# landings of dcvspg_mux2_x2.
+# landings of dcvspg_mux2_x2. A pin whose own Metal2 lane lies on a Metal1 track takes a
+# Via2 there, so it passes even in these views.
 OLD = {
-    "dcvspg_xor2":         ["A_N", "B", "B_N", "Z", "Z_N"],
-    "dcvspg_mux2":         ["B", "B_N", "S", "S_N", "Z", "Z_N"],
-    "dcvspg_fa_sum":       ["A_N", "B", "CI", "CI_N"],
-    "dcvspg_fa_carry":     ["A", "A_N", "B_N", "CI", "Z", "Z_N"],
+    "dcvspg_xor2":         ["A_N", "B", "Z", "Z_N"],
+    "dcvspg_mux2":         ["B", "B_N", "S", "Z", "Z_N"],
+    "dcvspg_fa_sum":       ["B", "CI", "CI_N"],
+    "dcvspg_fa_carry":     ["A", "A_N", "CI", "Z", "Z_N"],
     "dcvspg_xor2_x2":      ["A_N", "B"],
     "dcvspg_mux2_x2":      ["B", "B_N", "S"],
-    "dcvspg_fa_sum_x2":    ["A_N", "B", "CI", "CI_N"],
-    "dcvspg_fa_carry_x2":  ["A", "A_N", "B_N", "CI", "CI_N"],
-    "dpl_lu":              ["A", "A_N", "B_N", "S0_N", "S1", "Z", "Z_N"],
+    "dcvspg_fa_sum_x2":    ["B", "CI", "CI_N"],
+    "dcvspg_fa_carry_x2":  ["A", "A_N", "CI", "CI_N"],
+    "dpl_lu":              ["A", "A_N", "Z", "Z_N"],
 }
 
 
@@ -373,6 +370,87 @@ def test_garbled_view_raises_before_exits():
 
 
 # ------------------------------------------------------------------------------
+# Via2 on a pin's own Metal2
+# ------------------------------------------------------------------------------
+
+def own_lane(macro, name, dx0=0, dy=0, dx1=0):
+    rects = []
+    for layer, box in macro.pins[name].rects:
+        if layer == "Metal2":
+            box = (box[0] + dx0, box[1] + dy, box[2] + dx1, box[3] + dy)
+        rects.append((layer, box))
+    return with_rects(macro, name, rects)
+
+
+# The bars above and below the pad leave the pin no segment, so its lane on track 6
+# carries the exit, in either orientation of the cell.
+@pytest.mark.parametrize("mirror", [False, True], ids=["as drawn", "flipped"])
+def test_via2_on_own_lane(mirror):
+    macro = case("via2_lane")
+    macro = flipped(macro) if mirror else macro
+    chosen, failures = pingrid.check_exits(macro, TABLE)
+    assert failures == []
+    exit = chosen["A"]
+    assert (exit.direction, exit.x, exit.y) == ("via2", 720, nm(0.84) if mirror else nm(2.52))
+    assert exit.pad == (nm(0.575), exit.y - 100, nm(0.865), exit.y + 100)
+
+
+def test_via2_lane_without_lane_fails():
+    macro = case("via2_lane")
+    rects = [(layer, box) for layer, box in macro.pins["A"].rects if layer != "Metal2"]
+    assert exit_failures(with_rects(macro, "A", rects)) == ["A"]
+
+
+@pytest.mark.parametrize("dy", [STEP, -STEP, MOVE, -MOVE])
+def test_via2_lane_off_grid_fails(dy):
+    assert exit_failures(own_lane(case("via2_lane"), "A", dy=dy)) == ["A"]
+
+
+# Cut out to the Via2 pad alone (0.29 um along the lane) it passes; one grid step
+# shorter at either end it fails.
+@pytest.mark.parametrize("left, right, fails", [
+    (nm(0.575), nm(0.865), []),
+    (nm(0.575) + STEP, nm(0.865), ["A"]),
+    (nm(0.575), nm(0.865) - STEP, ["A"]),
+], ids=["pad", "short left", "short right"])
+def test_via2_lane_length(left, right, fails):
+    macro = case("via2_lane")
+    (_, box), = [item for item in macro.pins["A"].rects if item[0] == "Metal2"]
+    macro = own_lane(macro, "A", dx0=left - box[0], dx1=right - box[2])
+    assert exit_failures(macro) == fails
+
+
+def test_via2_keeps_space_from_other_metal2():
+    macro = case("via2_lane")
+    space = nm(TABLE["M2.b"])
+    bar = ("Metal2", (0, nm(2.62) + space, nm(1.44), nm(2.62) + space + nm(0.2)))
+    assert exit_failures(replace(macro, obstructions=macro.obstructions + [bar])) == []
+    closer = ("Metal2", shift(bar[1], 0, -STEP))
+    assert exit_failures(replace(macro, obstructions=macro.obstructions + [closer])) == ["A"]
+
+
+# B's pad spoils every exit of A unless B leaves by a Via2 on its lane.
+@pytest.mark.parametrize("order", [1, -1], ids=["as written", "reversed"])
+def test_via2_frees_the_pad_in_the_way(order):
+    macro = case("via2_choice")
+    macro = reordered(macro) if order < 0 else macro
+    chosen, failures = pingrid.check_exits(macro, TABLE)
+    assert failures == []
+    assert (chosen["A"].direction, chosen["B"].direction) == ("up", "via2")
+
+    off = own_lane(macro, "B", dy=STEP)
+    assert exit_failures(off) == ["A", "B"]
+
+
+def test_garbled_lane_raises():
+    text = (CASES / "via2_lane.lef").read_text(encoding="utf-8")
+    garbled = text.replace("RECT 0.33 2.42 1.11 2.62 ;", "RECT 0.33 2.42 1.11 ;")
+    assert garbled != text
+    with pytest.raises(pingrid.LefError, match="via2_lane"):
+        pingrid.parse(garbled, "via2_lane")
+
+
+# ------------------------------------------------------------------------------
 # Exits reserved by the generator
 # ------------------------------------------------------------------------------
 
@@ -402,6 +480,89 @@ def test_generator_exits_match_the_check():
 ], ids=["first track", "last track", "first column"])
 def test_generator_exits_stay_inside(x, y, want):
     assert reserved(x, y) == want
+
+
+def router_with(*lanes, width=nm(1.92)):
+    board = Board(TABLE, width, nm(3.36), shared_keepouts=False)
+    board.place([Rect("Metal2", *lane, "A") for lane in lanes])
+    return stack.Router(FRAME, board, {}, ["A"], exits=True)
+
+
+# The bar holds the least Metal2 area and runs right, centred or left of the pad as the
+# outline allows; the built view then offers a Via2 on the pad's grid point. On the first
+# and last column the pad itself comes nearer the outline than half of M2.b.
+@pytest.mark.parametrize("x, width, runs", [
+    (240, nm(1.44), []),
+    (720, nm(1.44), ["right", "centred", "left"]),
+    (1200, nm(1.68), ["centred", "left"]),
+    (1200, nm(1.44), []),
+], ids=["first column", "middle", "near the end", "last column"])
+def test_generator_bars(x, width, runs):
+    found = FRAME.bars(x, 840, "A", width)
+    names = {x - 145: "right", x - 360: "centred", x + 145 - 720: "left"}
+    assert [names[metal2.x0] for _, metal2, _ in found] == runs
+    for via, metal2, landing in found:
+        assert (metal2.x1 - metal2.x0) * (metal2.y1 - metal2.y0) == round(TABLE["M2.d"] * 1e6)
+        assert (via.layer, landing.role) == ("Via1", "landing")
+
+    if found:
+        _, metal2, _ = found[0]
+        pin = replace(case("via2_lane").pins["A"], rects=[("Metal1", (x - 145, 735, x + 145, 945)),
+                                                         ("Metal2", metal2.box)])
+        macro = replace(case("via2_lane"), width=width, obstructions=[], pins={"A": pin})
+        chosen, failures = pingrid.check_exits(macro, TABLE)
+        assert failures == []
+
+
+def test_metal2_levels_on_the_track_grid():
+    assert FRAME.metal2_levels == (nm(0.84), nm(1.26))
+
+
+# A Via2 needs 0.29 um of lane about a grid point; off the track or short it does not land.
+@pytest.mark.parametrize("lane, spot", [
+    ((nm(0.33), nm(1.58), nm(1.11), nm(1.78)), (720, nm(1.68))),
+    ((nm(0.575), nm(1.58), nm(0.865), nm(1.78)), (720, nm(1.68))),
+    ((nm(0.58), nm(1.58), nm(0.865), nm(1.78)), None),
+    ((nm(0.575), nm(1.58), nm(0.86), nm(1.78)), None),
+    ((nm(0.33), nm(1.585), nm(1.11), nm(1.785)), None),
+    ((nm(0.33), nm(1.575), nm(1.11), nm(1.775)), None),
+], ids=["long", "pad", "short left", "short right", "high", "low"])
+def test_generator_via2_spot(lane, spot):
+    router = router_with(lane)
+    assert router.via2_spot("A") == spot
+    reserved = router.reserved(720, 840, "A")
+    if spot is None:
+        assert reserved == (FRAME.exits(720, 840, "A", nm(1.92))
+                            + FRAME.bars(720, 840, "A", nm(1.92)))
+    else:
+        (landing,), = reserved
+        assert (landing.role, landing.box) == ("landing", FRAME.keepout(720, 840, "A").box)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["low first", "high first"])
+def test_generator_via2_spot_lowest_first(order):
+    lanes = [(nm(0.33), nm(1.58), nm(1.11), nm(1.78)), (nm(0.81), nm(0.74), nm(1.59), nm(0.94))]
+    assert router_with(*lanes[::order]).via2_spot("A") == (1200, nm(0.84))
+
+
+# A row of lanes must leave two Metal2 tracks clear by M2.b, at either end of the cell.
+@pytest.mark.parametrize("left, right, passes", [
+    (nm(1.03), nm(1.92), True),
+    (nm(1.025), nm(1.92), False),
+    (0, nm(0.89), True),
+    (0, nm(0.895), False),
+], ids=["first tracks free", "second track near", "last tracks free", "third track near"])
+def test_generator_lane_leaves_a_track(left, right, passes):
+    router = router_with()
+    assert router.passable(Rect("Metal2", left, nm(1.58), right, nm(1.78), "B")) == passes
+
+
+def test_generator_lane_row_counts_other_lanes():
+    router = router_with((0, nm(1.58), nm(0.41), nm(1.78)))
+    assert router.passable(Rect("Metal2", nm(1.51), nm(1.58), nm(1.92), nm(1.78), "B"))
+    assert not router.passable(Rect("Metal2", nm(1.505), nm(1.58), nm(1.92), nm(1.78), "B"))
+    # a lane on another row does not count
+    assert router.passable(Rect("Metal2", nm(1.03), nm(2.0), nm(1.92), nm(2.2), "B"))
 
 
 @pytest.mark.parametrize("shared, fits", [(True, True), (False, False)])

@@ -236,7 +236,8 @@ CHOICE_LIMIT = 100000
 
 @dataclass(frozen=True)
 class Exit:
-    """A Via1 landing with its Metal2 pad and the vertical segment that leaves it."""
+    """A Via1 landing with its Metal2 pad and the vertical segment that leaves it, or a
+    Via2 landing on the pin's own Metal2 (direction "via2"), whose pad is its segment."""
 
     pin:        str
     x:          int
@@ -256,6 +257,25 @@ def exit_sizes(table):
     length = -(-round(table["M2.d"] * 1e6) // width)
     margin = -(-nm(table["M2.b"]) // 2)
     return width // 2, length, margin
+
+
+def via2_landings(table):
+    """Half sizes in nm of the Metal2 under a Via2, flat and upright.
+
+    The rule table holds no V2 rules, because the deck names them in its Via loop, which
+    the deck reader does not expand. The kit's rule JSON gives Via2 the width of Via1
+    (Vn_a = V1_a) and the Metal2 enclosures of Via1 (Vn_c = Mn_c, Vn_c1 = M2.c1), so
+    those rules stand in.
+    """
+    cut = table["V1.a"] / 2
+    flat = (nm(cut + table["M2.c1"]), nm(cut + table["M2.c"]))
+    return [flat, flat[::-1]]
+
+
+def grid_points(macro):
+    pitch = nm(SITE_WIDTH)
+    return [(x, nm(TRACK_PITCH) * index) for x in range(nm(SITE_WIDTH / 2), macro.width, pitch)
+            for index in range(1, TRACKS)]
 
 
 def segments(x, y, pad_half, sizes):
@@ -289,7 +309,8 @@ def merges(shapes, own, space):
 
 
 def exits(macro, name, table=None):
-    """Every exit of one pin that stays inside the outline and clear of other nets' Metal2."""
+    """Every exit of one pin that stays inside the outline and clear of other nets' Metal2:
+    a segment from a Via1 landing, or a Via2 landing on the pin's own Metal2."""
     table = table if table is not None else rule_table.load()
     pin = macro.pins[name]
     space = nm(table["M2.b"])
@@ -307,6 +328,14 @@ def exits(macro, name, table=None):
                 if (all(inside(shape, macro, sizes[2]) and clear(shape, others, space)
                         for shape in shapes) and merges(shapes, own, space)):
                     found.append(Exit(name, x, y, direction, pad, segment))
+
+    # Via2 straight onto the pin's own Metal2
+    for x, y in grid_points(macro):
+        for half in via2_landings(table):
+            pad = around(x, y, half)
+            if (covered(pad, own) and inside(pad, macro, sizes[2])
+                    and clear(pad, others, space)):
+                found.append(Exit(name, x, y, "via2", pad, pad))
     return sorted(set(found), key=lambda item: (item.x, item.y, item.direction, item.pad))
 
 
