@@ -93,6 +93,24 @@ def test_keepouts_pass_each_other_but_not_metal():
     assert not placed(pad).fits([box("Metal2", 1145 + space + 100 - STEP, 1000, 100, 100, "B")])
 
 
+# A landing keep-out passes the exits of other pins even when they may not share, and
+# still keeps drawn Metal2 of other nets away.
+@pytest.mark.parametrize("order", [1, -1], ids=["landing first", "exit first"])
+def test_landing_passes_exits_but_not_metal(order):
+    landing = box("Metal2", 1000, 1000, 145, 100, "A", "landing")
+    exit = box("Metal2", 1050, 1000, 100, 145, "B", "keepout")
+    first, second = [landing, exit][::order]
+    board = Board(RULES, nm(3.0), nm(3.36), shared_keepouts=False)
+    board.place([first])
+    assert board.fits([second])
+
+    space = nm(RULES["M2.b"])
+    alone = Board(RULES, nm(3.0), nm(3.36), shared_keepouts=False)
+    alone.place([landing])
+    assert alone.fits([box("Metal2", 1145 + space + 100, 1000, 100, 100, "B")])
+    assert not alone.fits([box("Metal2", 1145 + space + 100 - STEP, 1000, 100, 100, "B")])
+
+
 # ------------------------------------------------------------------------------
 # Across layers
 # ------------------------------------------------------------------------------

@@ -7,6 +7,9 @@ from dataclasses import dataclass, field
 
 NM = 1000
 
+# keep-outs are reserved, never drawn; a landing keep-out only keeps drawn metal away
+RESERVED = ("keepout", "landing")
+
 
 def nm(value):
     return round(value * NM)
@@ -27,6 +30,10 @@ class Rect:
         if self.x1 <= self.x0 or self.y1 <= self.y0:
             raise ValueError(f"empty {self.layer} rectangle {self.x0} {self.y0} {self.x1} {self.y1}")
         object.__setattr__(self, "box", (self.x0, self.y0, self.x1, self.y1))
+
+    @property
+    def reserved(self):
+        return self.role in RESERVED
 
 
 def box(layer, x, y, half_x, half_y, net=None, role=""):
@@ -95,6 +102,8 @@ class Board:
     net included, because the deck sees two pieces that do not touch as two polygons.
     Keep-outs of different nets pass each other unless shared_keepouts is off, as for the
     Metal2 exits of pins, which the router of the cell row must be able to use together.
+    A landing keep-out, the Via1 landing of a pin that the router reaches by a Via2 on its
+    own Metal2, passes every other keep-out.
     """
 
     CUTS = ("Cont", "Via1")
@@ -129,8 +138,8 @@ class Board:
                 if new == old:
                     return False
                 return spacing(new.box, old.box) < self.space[new.layer]
-            if new.role == "keepout" and old.role == "keepout" and (
-                    new.net == old.net or self.shared_keepouts):
+            if new.reserved and old.reserved and (
+                    new.net == old.net or self.shared_keepouts or "landing" in (new.role, old.role)):
                 return False
             dx, dy = gaps(new.box, old.box)
             if dx == 0 and dy == 0:
@@ -138,9 +147,9 @@ class Board:
             if spacing(new.box, old.box) >= self.space.get(new.layer, 0):
                 return False
             # one net's pieces closer than the space are fine when its own metal fills the gap
-            if new.net is not None and new.net == old.net and new.role != "keepout":
+            if new.net is not None and new.net == old.net and not new.reserved:
                 same = [piece.box for piece in pieces if piece.layer == new.layer
-                        and piece.net == new.net and piece.role != "keepout"]
+                        and piece.net == new.net and not piece.reserved]
                 return not covered(between(new, old), same)
             return True
 
@@ -160,7 +169,7 @@ class Board:
 
     def inside(self, shape):
         margin = self.edge.get(shape.layer)
-        if margin is None or shape.net in ("VDD", "VSS") or shape.role == "keepout":
+        if margin is None or shape.net in ("VDD", "VSS") or shape.reserved:
             return True
         return shape.x0 >= margin and shape.x1 <= self.width - margin
 

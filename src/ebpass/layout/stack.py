@@ -8,13 +8,17 @@ from dataclasses import dataclass
 
 import gdstk
 
-from ebpass.layout.board import Board, NM, Rect, box, nm, span
+from ebpass.layout.board import Board, NM, Rect, box, covered, nm, span, spacing
 from ebpass.layout.draw import Painter
 from ebpass.layout.geometry import CellLayout, Pin
 from ebpass.layout.strips import Strip, decompositions, join, orderings
 
 ROUTE_BUDGET   = 20000
 LAYOUT_BUDGET  = 3000
+# extra sites of a placement
+WIDER          = (0, 1, 2)
+# Metal2 tracks left free across every row of Metal2 lanes
+PASSAGE        = 2
 
 # pMOS pitch of the cross-coupled pair: room for a Via1 pad on a gate beside each drain
 # riser. The inverter fingers of drive 2 join their gates in a GatPoly comb instead and
@@ -84,6 +88,9 @@ class Frame:
         self.metal2_area = nm(rules["M2.d"] * NM)
         self.metal1_length = -(-self.metal1_area // (2 * self.wire))
         self.metal2_length = -(-self.metal2_area // (2 * self.metal2_half))
+        # Metal2 under a Via2; see pingrid.via2_landings for the rules that stand in
+        self.via2_halves = ((self.via + self.metal2_end, self.metal2_half),
+                            (self.metal2_half, self.via + self.metal2_end))
 
         # device rows
         self.nmos_bottom, self.nmos_top = nm(template.nmos_bottom), nm(template.nmos_top)
@@ -104,7 +111,9 @@ class Frame:
         self.band_tracks = [y for y in tracks if self.nmos_bottom < y < self.nmos_top]
         self.gap_tracks = [y for y in tracks if self.nmos_top < y < self.pmos_bottom]
         self.upper_tracks = [y for y in tracks if y >= self.pmos_bottom]
-        self.metal2_levels = tuple(nm(level) for level in template.metal2_levels)
+        # Metal2 levels go up onto the track grid, so that a router's Via2 lands on them
+        self.metal2_levels = tuple(-(-nm(level) // self.track) * self.track
+                                   for level in template.metal2_levels)
 
         # GatPoly runs clear of the nMOS gate ends, and the highest gate contact under the
         # pMOS row, which the cross-coupled pair needs where its gates cross
@@ -144,9 +153,9 @@ class Frame:
     def pin_pad(self, x, y, net):
         return box("Metal1", x, y, self.via + self.via_end, self.via + self.via_side, net)
 
-    def keepout(self, x, y, net):
+    def keepout(self, x, y, net, role="keepout"):
         """The Metal2 pad of the Via1 that lands on a pin."""
-        return box("Metal2", x, y, self.via + self.metal2_end, self.metal2_half, net, "keepout")
+        return box("Metal2", x, y, self.via + self.metal2_end, self.metal2_half, net, role)
 
     def exits(self, x, y, net, width):
         """Keep-outs of the Metal2 that leaves a pin: the Via1 pad, flat or upright, and a
@@ -167,6 +176,22 @@ class Frame:
                 if all(shape.x0 >= margin and shape.x1 <= width - margin and shape.y0 >= margin
                        and shape.y1 <= self.height - margin for shape in shapes):
                     found.append(shapes)
+        return found
+
+    def bars(self, x, y, net, width):
+        """A Via1 and a flat Metal2 bar of the least area on a pin, drawn as the pin's own
+        Metal2, so that a router lands a Via2 on the grid point above the pad. The bar
+        runs right, centred or left of the point as the outline allows."""
+        margin = -(-nm(self.rules["M2.b"]) // 2)
+        end, length = self.via + self.metal2_end, self.metal2_length
+        found = []
+        for low in (x - end, x - length // 2, x + end - length):
+            if low < margin or low + length > width - margin:
+                continue
+            found.append([box("Via1", x, y, self.via, self.via, net),
+                          span("Metal2", low, y - self.metal2_half, low + length,
+                               y + self.metal2_half, net),
+                          self.keepout(x, y, net, "landing")])
         return found
 
 
@@ -334,7 +359,8 @@ def with_buffers(frame, placement, sides=SIDES[0]):
 
 def placements(frame, gate, pitches):
     """Drive-1 placements, narrowest first and then with the least wire from the network
-    outputs to the pair's drains."""
+    outputs to the pair's drains. Each also comes one and two sites wider, for a cell
+    whose Metal2 lanes leave no track free at its own width."""
     outputs = ("Z", "Z_N")
     pairs = [join([PAIR]), join([PAIR.reversed()])]
     found = []
@@ -352,22 +378,23 @@ def placements(frame, gate, pitches):
                 low = min(-frame.margin, pmos_x[0] - frame.pmos_margin) + frame.margin
                 high = max(nmos_x[-1] + frame.margin, pmos_x[-1] + frame.pmos_margin) - frame.margin
                 used = high - low + 2 * frame.margin
-                width = -(-used // frame.site) * frame.site
-                slack = width - used
+                least = -(-used // frame.site) * frame.site
                 # wire from each network output to its pair drain
                 wire = sum(min(abs(pmos_x[j] - nmos_x[i])
                                for i, other in enumerate(nmos[0]) if other == net)
                            for j, net in enumerate(pmos[0]) if net in outputs)
-                for shift in sorted({0, slack // 2 // 5 * 5, slack}):
-                    move = frame.margin + shift - low
-                    placement = Placement(
-                        nmos, pmos,
-                        tuple(x + move for x in nmos_x),
-                        tuple(x + move if x is not None else None for x in nmos_gate_x),
-                        tuple(x + move for x in pmos_x),
-                        tuple(x + move if x is not None else None for x in pmos_gate_x),
-                        width)
-                    found.append((width, wire, shift, placement))
+                for width in (least + extra * frame.site for extra in WIDER):
+                    slack = width - used
+                    for shift in sorted({0, slack // 2 // 5 * 5, slack}):
+                        move = frame.margin + shift - low
+                        placement = Placement(
+                            nmos, pmos,
+                            tuple(x + move for x in nmos_x),
+                            tuple(x + move if x is not None else None for x in nmos_gate_x),
+                            tuple(x + move for x in pmos_x),
+                            tuple(x + move if x is not None else None for x in pmos_gate_x),
+                            width)
+                        found.append((width, wire, shift, placement))
     found.sort(key=lambda item: item[:3])
     return [item[-1] for item in found]
 
@@ -379,7 +406,8 @@ def placements(frame, gate, pitches):
 class Router:
     pins_follow_nets = True
 
-    def __init__(self, frame, board, terminals, pins, budget=ROUTE_BUDGET, exits=False):
+    def __init__(self, frame, board, terminals, pins, budget=ROUTE_BUDGET, exits=False,
+                 passage=None):
         self.frame = frame
         self.width = board.width
         self.board = board
@@ -388,6 +416,7 @@ class Router:
         self.budget = budget
         self.tries = 0
         self.exits = exits
+        self.passage = exits if passage is None else passage
 
     # ------------------------------------------------------------------------------
     # Reaching a lane from one terminal
@@ -505,10 +534,33 @@ class Router:
                 yield shapes + run + pad + reserved
 
     def reserved(self, x, y, net):
-        """Keep-outs of a pin's grid point: its Metal2 exits, or the Via1 landing alone."""
-        if self.exits:
-            return self.frame.exits(x, y, net, self.width)
-        return [[self.frame.keepout(x, y, net)]]
+        """Keep-outs of a pin's grid point: its Metal2 exits, or the Via1 landing alone.
+
+        A pin whose own Metal2 holds a Via2 on the grid needs no exit, so its landing only
+        keeps other nets' drawn Metal2 away.
+        """
+        if not self.exits:
+            return [[self.frame.keepout(x, y, net)]]
+        if self.via2_spot(net) is not None:
+            return [[self.frame.keepout(x, y, net, "landing")]]
+        return self.frame.exits(x, y, net, self.width) + self.frame.bars(x, y, net, self.width)
+
+    def via2_spot(self, net):
+        """First grid point where a Via2 lands on the drawn Metal2 of a net, or None."""
+        frame = self.frame
+        metal2 = [shape.box for shape in self.board.shapes
+                  if shape.layer == "Metal2" and shape.net == net and not shape.reserved]
+        if not metal2:
+            return None
+        low, high = min(b[1] for b in metal2), max(b[3] for b in metal2)
+        for y in range(frame.track, frame.height, frame.track):
+            if not low < y < high:
+                continue
+            for x in range(frame.site // 2, self.width, frame.site):
+                for half_x, half_y in frame.via2_halves:
+                    if covered((x - half_x, y - half_y, x + half_x, y + half_y), metal2):
+                        return x, y
+        return None
 
     def stubs(self, net, terminals, shapes):
         """A pin for a net whose lane is not a Metal1 track: one terminal reaches a track."""
@@ -578,7 +630,29 @@ class Router:
                     shapes += reach + self.extension(terminal)
                 else:
                     xs = [terminal.x for terminal in variant]
-                    yield shapes + self.run(layer, y, xs, net), (layer, y)
+                    run = self.run(layer, y, xs, net)
+                    if layer == "Metal2" and self.passage and not self.passable(run[0]):
+                        continue
+                    yield shapes + run, (layer, y)
+
+    def passable(self, lane):
+        """True when a Metal2 track still crosses the row of a new Metal2 lane.
+
+        A row of lanes that covers every Metal2 track leaves the pins on one side of it
+        nothing but Metal3 against its preferred direction to climb over it, which the
+        router of the cell pair cannot always find.
+        """
+        frame = self.frame
+        space = self.board.space["Metal2"]
+        row = [lane.box] + [shape.box for shape in self.board.shapes
+                            if shape.layer == "Metal2" and not shape.reserved
+                            and shape.y0 < lane.y1 and lane.y0 < shape.y1]
+        free = 0
+        for x in range(frame.site // 2, self.width, frame.site):
+            track = (x - frame.metal2_half, lane.y0, x + frame.metal2_half, lane.y1)
+            if all(spacing(track, box) >= space for box in row):
+                free += 1
+        return free >= PASSAGE
 
     @staticmethod
     def variants(terminals):
@@ -892,7 +966,7 @@ def small_pieces(frame, shapes):
     small = []
     for layer, least in (("Metal1", frame.metal1_area), ("Metal2", frame.metal2_area)):
         rectangles = [gdstk.rectangle((s.x0, s.y0), (s.x1, s.y1))
-                      for s in shapes if s.layer == layer and s.role != "keepout"]
+                      for s in shapes if s.layer == layer and not s.reserved]
         for polygon in gdstk.boolean(rectangles, [], "or"):
             if polygon.area() < least - 1:
                 small.append((layer, polygon.bounding_box()))
@@ -900,12 +974,13 @@ def small_pieces(frame, shapes):
 
 
 def routed(frame, template, placement, pins, fixed_routes=(), keep=None, ports=None,
-           exits=False):
+           exits=False, passage=None):
     """Board of one placement with every net joined and every pin on the grid, or None.
 
     fixed_routes are shapes placed before the router starts; keep filters the terminals
     that the router must still join, and ports, when given, are the cell's pins that the
-    device columns carry, of which the router places only pins.
+    device columns carry, of which the router places only pins. passage, on with exits
+    unless given, keeps a Metal2 track free across every row of Metal2 lanes.
     """
     board = Board(template.rules, placement.width, frame.height, shared_keepouts=not exits)
     cell = CellLayout("", placement.width / NM, frame.height / NM)
@@ -924,7 +999,10 @@ def routed(frame, template, placement, pins, fixed_routes=(), keep=None, ports=N
     missing = [pin for pin in pins if pin not in terminals]
     if missing:
         raise RecipeError(f"no device on {', '.join(missing)}")
-    router = Router(frame, board, terminals, pins, exits=exits)
+    router = Router(frame, board, terminals, pins, exits=exits, passage=passage)
+    if router.passage and not all(router.passable(shape) for shape in fixed_routes
+                                  if shape.layer == "Metal2" and not shape.reserved):
+        return None
     if not router.route() or small_pieces(frame, board.shapes):
         return None
     return board.shapes[start:]
@@ -938,7 +1016,7 @@ def buffered_on(frame, template, placement, shapes, pins, sides, exits=False):
     buffers, move = with_buffers(frame, placement, sides)
     routes = [Rect(shape.layer, shape.x0 + move, shape.y0, shape.x1 + move, shape.y1,
                    names.get(shape.net, shape.net), shape.role)
-              for shape in shapes[fixed_count:] if shape.role != "keepout" or shape.net not in names]
+              for shape in shapes[fixed_count:] if not shape.reserved or shape.net not in names]
     low = min(placement.nmos_x[0], placement.pmos_x[0]) + move
     high = max(placement.nmos_x[-1], placement.pmos_x[-1]) + move
     pair = {x + move for x, net in zip(placement.pmos_x, placement.pmos[0]) if net in names}
@@ -999,7 +1077,9 @@ def draw(name, gate, template, ports, drive=1, hint=None, exits=False):
         if count >= LAYOUT_BUDGET:
             break
         placement = candidates[index]
-        shapes = routed(frame, template, placement, routed_pins, exits=exits)
+        # at drive 2 the inverters add Metal2 tracks, so the passage is checked there
+        shapes = routed(frame, template, placement, routed_pins, exits=exits,
+                        passage=exits and drive == 1)
         if shapes is None:
             continue
         found = (index, None)
@@ -1038,7 +1118,7 @@ def cell_frame(name, frame, width, ports):
 def finish(cell, shapes, pins):
     """Routed shapes into the cell, with a label on each pin's grid point."""
     for shape in shapes:
-        if shape.role == "keepout":
+        if shape.reserved:
             if shape.net in pins and all(label[1] != shape.net for label in cell.labels):
                 cell.label(shape.net, (shape.x0 + shape.x1) / 2 / NM, (shape.y0 + shape.y1) / 2 / NM)
             continue
