@@ -360,7 +360,8 @@ def with_buffers(frame, placement, sides=SIDES[0]):
 def placements(frame, gate, pitches):
     """Drive-1 placements, narrowest first and then with the least wire from the network
     outputs to the pair's drains. Each also comes one and two sites wider, for a cell
-    whose Metal2 lanes leave no track free at its own width."""
+    whose Metal2 lanes leave no track free at its own width, and is tried centred first,
+    so that the tracks it leaves free lie at both ends."""
     outputs = ("Z", "Z_N")
     pairs = [join([PAIR]), join([PAIR.reversed()])]
     found = []
@@ -394,8 +395,8 @@ def placements(frame, gate, pitches):
                             tuple(x + move for x in pmos_x),
                             tuple(x + move if x is not None else None for x in pmos_gate_x),
                             width)
-                        found.append((width, wire, shift, placement))
-    found.sort(key=lambda item: item[:3])
+                        found.append((width, wire, abs(2 * shift - slack), shift, placement))
+    found.sort(key=lambda item: item[:4])
     return [item[-1] for item in found]
 
 
