@@ -232,8 +232,6 @@ def moved_obstruction(macro, index, dy):
 # Listed misses: cells whose pins keep the Via1 landing alone (LANDINGS_ONLY of
 # src/ebpass/layout/library.py).
 NO_EXITS = {
-    "dcvspg_fa_carry_x2":  "none of the 936 drive-1 placements of the carry cell routes within "
-                           "the router's budget with an exit at each of its six inputs",
     "dpl_lu":              "in every tile row some pin has 6 other nets' Metal2 lanes across "
                            "each column it can land in, and an exit takes 2 of the 7 levels",
 }

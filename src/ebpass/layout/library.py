@@ -19,7 +19,7 @@ SUFFIX = {1: "", 2: "_x2"}
 # No placement of these cells routes with a Metal2 exit reserved at every pin within the
 # width they must keep, so their pins keep the Via1 landing alone and
 # tests/test_pin_grid.py lists them as misses.
-LANDINGS_ONLY = ("dcvspg_fa_carry_x2", "dpl_lu")
+LANDINGS_ONLY = ("dpl_lu",)
 HINTS = Path(__file__).with_name("hints.toml")
 
 
