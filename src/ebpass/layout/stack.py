@@ -637,11 +637,12 @@ class Router:
                     yield shapes + run, (layer, y)
 
     def passable(self, lane):
-        """True when a Metal2 track still crosses the row of a new Metal2 lane.
+        """True when PASSAGE Metal2 tracks still cross the row of a new Metal2 lane.
 
         A row of lanes that covers every Metal2 track leaves the pins on one side of it
-        nothing but Metal3 against its preferred direction to climb over it, which the
-        router of the cell pair cannot always find.
+        nothing but Metal3 against its preferred direction to climb over it. Over a cell
+        and its flipped copy, a single free track at one end still left the router with
+        shorts on Metal3, so two are kept.
         """
         frame = self.frame
         space = self.board.space["Metal2"]
@@ -981,7 +982,7 @@ def routed(frame, template, placement, pins, fixed_routes=(), keep=None, ports=N
     fixed_routes are shapes placed before the router starts; keep filters the terminals
     that the router must still join, and ports, when given, are the cell's pins that the
     device columns carry, of which the router places only pins. passage, on with exits
-    unless given, keeps a Metal2 track free across every row of Metal2 lanes.
+    unless given, keeps PASSAGE Metal2 tracks free across every row of Metal2 lanes.
     """
     board = Board(template.rules, placement.width, frame.height, shared_keepouts=not exits)
     cell = CellLayout("", placement.width / NM, frame.height / NM)
