@@ -263,9 +263,8 @@ def via2_landings(table):
     """Half sizes in nm of the Metal2 under a Via2, flat and upright.
 
     The rule table holds no V2 rules, because the deck names them in its Via loop, which
-    the deck reader does not expand. The kit's rule JSON gives Via2 the width of Via1
-    (Vn_a = V1_a) and the Metal2 enclosures of Via1 (Vn_c = Mn_c, Vn_c1 = M2.c1), so
-    those rules stand in.
+    the deck reader does not expand. In the kit's rule JSON, Vn_a, Vn_c and Vn_c1 equal
+    V1.a, M2.c and M2.c1, so those rules stand in.
     """
     cut = table["V1.a"] / 2
     flat = (nm(cut + table["M2.c1"]), nm(cut + table["M2.c"]))
