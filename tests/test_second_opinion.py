@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -175,8 +176,8 @@ def test_missing_netlist_fails(tmp_path):
 
 
 @pytest.mark.parametrize("change", [
-    lambda text: text.replace("X3 A_N B f VSS sg13_lv_nmos", "X3 A_N B f VSS"),
-    lambda text: text.replace("Cw0 A A_N 2.6909e-16", "Cw0 A A_N 2.69x"),
+    lambda text: re.sub(r"^(X\S+ .*?) sg13_lv_nmos", r"\1", text, count=1, flags=re.M),
+    lambda text: re.sub(r"^(C\S+ \S+ \S+) \S+", r"\1 2.69x", text, count=1, flags=re.M),
     lambda text: text.replace(".ends dcvspg_xor2_x2", ""),
     lambda text: text.replace(".subckt dcvspg_xor2_x2", ".subckt other"),
     lambda text: text.replace("w=0.65u", "w=abc", 1),

@@ -24,10 +24,10 @@ module dcvspg_xor2 (A, A_N, B, B_N, Z, Z_N);
 
   // Typical corner, input slew 35 ps, load 4 fF
   specify
-    (A => Z) = (0.0635, 0.0373);
-    (B => Z) = (0.0697, 0.0376);
-    (A => Z_N) = (0.0636, 0.0373);
-    (B => Z_N) = (0.0697, 0.0376);
+    (A => Z) = (0.0627, 0.0371);
+    (B => Z) = (0.0690, 0.0375);
+    (A => Z_N) = (0.0627, 0.0369);
+    (B => Z_N) = (0.0689, 0.0373);
   endspecify
 
 endmodule

@@ -24,10 +24,10 @@ module dcvspg_xor2_x2 (A, A_N, B, B_N, Z, Z_N);
 
   // Typical corner, input slew 35 ps, load 4 fF
   specify
-    (A => Z) = (0.0634, 0.1052);
-    (B => Z) = (0.0644, 0.1107);
-    (A => Z_N) = (0.0636, 0.1054);
-    (B => Z_N) = (0.0648, 0.1109);
+    (A => Z) = (0.0638, 0.1059);
+    (B => Z) = (0.0647, 0.1111);
+    (A => Z_N) = (0.0639, 0.1060);
+    (B => Z_N) = (0.0650, 0.1113);
   endspecify
 
 endmodule

@@ -96,12 +96,12 @@ F_N carries 4.7 fF of wiring and F 2.4 fF, against about 0.7 fF on each inner no
 
 ## 6. Areas
 
-The sizes of the drawn cells, from `make cells` at commit fa5a8e2, are given below.
+The sizes of the drawn cells, from `make cells` of this release, are given below.
 
 | Cell | Size (um) | Area (um2) |
 |------|-----------|------------|
 | `dcvspg_fa_sum` | 10.08 x 3.36 | 33.87 |
-| `dcvspg_fa_carry` | 9.60 x 3.36 | 32.26 |
+| `dcvspg_fa_carry` | 10.08 x 3.36 | 33.87 |
 | `dcvspg_fa_sum_x2` | 14.88 x 3.36 | 50.00 |
 | `dcvspg_fa_carry_x2` | 16.32 x 3.36 | 54.84 |
 | `dcvspg_xor2_x2` | 8.64 x 3.36 | 29.03 |

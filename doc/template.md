@@ -24,7 +24,7 @@ The row is described by the items in the table below.
 | Gate track | y = 0.42 um, gate contacts of the nMOS row | Cnt.e, Gat.d |
 | Contacted pitch | 0.51 um | Gat.a, Cnt.f, Cnt.a |
 | Metal1 straps | start at y = 0.705 um, clear of a pin pad on the gate track | V1.a, V1.c, M1.b |
-| Cell Metal2 | horizontal runs only, on y = 0.83 and 1.24 um over the nMOS row and on the Metal1 tracks at 0.42 um and from 1.68 um up; in `dpl_lu` on the tracks with 2.11 um for 2.10 um | V1.a, M2.c, M2.b |
+| Cell Metal2 | horizontal runs on the Metal1 tracks (in `dpl_lu` an inner net may take 2.11 um for 2.10 um), with two Metal2 tracks left free across every row of runs | V1.a, M2.c, M2.b |
 | Pin grid | Metal2 tracks at x = 0.24 um plus 0.48 um steps, crossing the inner Metal1 tracks | the site |
 | Devices | `sg13_lv_nmos` and `sg13_lv_pmos`, l = 0.13 um, straight vertical GatPoly | Gat.a |
 
@@ -85,7 +85,7 @@ logic-unit slice dpl_lu*, section 3.
 | Lane | Layer | Height | Reached from |
 |------|-------|--------|--------------|
 | Track under the nMOS row | Metal1 | y = 0.42 um | nMOS straps run down, nMOS gates contacted below the row |
-| Levels over the nMOS row | Metal2 | y = 0.42, 0.83 and 1.24 um | Via1 on an nMOS strap |
+| Levels over the nMOS row | Metal2 | y = 0.42, 0.84 and 1.26 um | Via1 on an nMOS strap |
 | Gap and upper tracks | Metal1 or Metal2 | y = 1.68, 2.10, 2.52 and 2.94 um | risers, pMOS drain drops, gate contacts |
 | Inner gap tracks | Metal1 | y = 1.89 and 2.26 um | as above, for nets that carry no pin |
 | GatPoly runs | GatPoly | y = 1.715 and 1.985 um | gates, and contacts on risers; spans up to 2.04 um |
@@ -112,22 +112,44 @@ and it fails on a hand-made pin moved 0.01 um off the grid in any direction. A b
 off its Metal1 track must lose its points as well. Two cases are kept as expected failures,
 because a pad stretched to its riser, or a 0.30 um Via1 landing pad on a gate, holds its point
 with some slack: along the track on most cells, and across it on one CI_N pad of
-`dcvspg_fa_carry`. Whether a router reaches every pin in a placed row is shown only by the
-routed block, which is not built yet.
+`dcvspg_fa_carry`.
+
+A router must also leave every pin on Metal2 to a Via2 and Metal3. Each pin therefore has one
+of the exits below, and the exits of all pins of a cell are chosen together, so that no two of
+them come closer than M2.b.
+
+| Exit | Shape | Condition |
+|------|-------|-----------|
+| Segment | a vertical Metal2 segment of the pin's track, at least 0.72 um long (M2.d at the 0.20 um width) from the far edge of the Via1 pad, above or below the landing | clear of other nets' Metal2 and of other pins' Via1 pads, half of M2.b inside the outline |
+| Own lane | a Via2 landing at a grid point on the pin's own Metal2 lane, with M2.c and M2.c1 of Metal2 around the cut | the lane lies on a Metal1 track, M2.b from other nets' Metal2 |
+| Bar | a Via1 and a flat Metal2 bar of 0.72 x 0.20 um drawn on the pin, part of its port | as for an own lane |
+
+The kit deck gives the Via2 rules in a loop over the via layers that the rule table does not
+expand, so V1.a, M2.c and M2.c1, which the deck sets to the same values, stand in for them. The
+generator reserves the chosen exits while it routes a cell, and keeps two Metal2 tracks free
+across every row of lanes, because a cell over its flipped copy routed with shorts on Metal3
+when a lane covered every track. Placements one and two sites wider than the narrowest are
+tried as well, centred first. `pingrid.check_exits` checks every built LEF, and the views of
+the cells before the exits are kept in tests/cases/pins as cases that must fail. `make
+route-cells` routes each cell over its own flipped copy to Metal3 in OpenROAD and must end with
+0 violations, and the routed block of *ebpass lu8 macro* shows the cells in a placed row.
 
 ## 6. Cell areas
 
 The sizes of the drive-1 cells are compared below with the kit cells of the same function, from
-`make cells` at commit fa5a8e2 and the SIZE lines of the kit's `sg13g2_stdcell` LEF. Note that
+`make cells` of this release and the SIZE lines of the kit's `sg13g2_stdcell` LEF. Note that
 the ebpass cells take both rails of every input and give both rails of the output. The kit has
 no full adder, and the drive-2 cells are listed in *ebpass full-adder pair and drive 2*.
 
 | Cell | Size (um) | Area (um2) | Kit cell | Kit area (um2) | Ratio |
 |------|-----------|------------|----------|----------------|-------|
-| `dcvspg_xor2` | 3.84 x 3.36 | 12.90 | `sg13g2_xor2_1` | 14.52 | 0.89 |
-| `dcvspg_mux2` | 3.84 x 3.36 | 12.90 | `sg13g2_mux2_1` | 18.14 | 0.71 |
+| `dcvspg_xor2` | 4.32 x 3.36 | 14.52 | `sg13g2_xor2_1` | 14.52 | 1.00 |
+| `dcvspg_mux2` | 4.32 x 3.36 | 14.52 | `sg13g2_mux2_1` | 18.14 | 0.80 |
 | `dcvspg_fa_sum` | 10.08 x 3.36 | 33.87 | none | | |
-| `dcvspg_fa_carry` | 9.60 x 3.36 | 32.26 | none | | |
+| `dcvspg_fa_carry` | 10.08 x 3.36 | 33.87 | none | | |
 
-The general recipe draws `dcvspg_xor2` and `dcvspg_mux2` one site wider than the earlier recipe
-for two single-control terms did, because a gate beside an output riser keeps 0.435 um from it.
+`dcvspg_xor2`, `dcvspg_mux2` and `dcvspg_fa_carry` are one site wider than before their pin
+exits. No 3.84 um placement of `dcvspg_xor2` keeps two free Metal2 tracks across its lanes, and
+the three that reserve an exit at every pin ended the flipped-copy route with 2 violations
+each. `dcvspg_xor2` now has the area of `sg13g2_xor2_1` exactly, which tests/test_layout.py
+keeps as a listed miss of the rule that a cell be smaller than its kit cell.

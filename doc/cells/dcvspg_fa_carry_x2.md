@@ -24,12 +24,12 @@ The signal pins are listed below, with the input capacitance of the Liberty. VDD
 
 | Pin | Direction | Role | Typ (fF) | Slow (fF) |
 |-----|-----------|------|----------|-----------|
-| A | input | pass | 13.06 | 13.00 |
-| A_N | input | pass | 15.63 | 15.56 |
-| B | input | control | 7.68 | 7.57 |
-| B_N | input | control | 5.57 | 5.46 |
-| CI | input | control | 3.22 | 3.16 |
-| CI_N | input | control | 3.53 | 3.48 |
+| A | input | pass | 13.09 | 13.03 |
+| A_N | input | pass | 15.33 | 15.34 |
+| B | input | control | 7.87 | 7.75 |
+| B_N | input | control | 4.77 | 4.65 |
+| CI | input | control | 3.50 | 3.44 |
+| CI_N | input | control | 3.73 | 3.69 |
 | Z | output |  |  |  |
 | Z_N | output |  |  |  |
 
@@ -50,12 +50,12 @@ The delays and output slews of every arc are given below at an input slew of 35 
 
 | Arc | Rise typ (ps) | Fall typ (ps) | Rise slew typ (ps) | Fall slew typ (ps) | Rise slow (ps) | Fall slow (ps) | Rise slew slow (ps) | Fall slew slow (ps) |
 |-----|---------------|---------------|--------------------|--------------------|----------------|----------------|---------------------|---------------------|
-| A to Z | 125.8 | 188.1 | 36.6 | 45.5 | 200.8 | 307.8 | 59.1 | 73.6 |
-| A to Z_N | 106.7 | 190.3 | 34.2 | 42.3 | 168.6 | 310.9 | 55.2 | 67.8 |
-| B to Z | 127.6 | 197.2 | 37.0 | 45.4 | 203.8 | 319.2 | 59.5 | 73.4 |
-| B to Z_N | 111.8 | 194.7 | 35.0 | 42.0 | 176.5 | 316.5 | 56.0 | 67.5 |
-| CI to Z | 115.3 | 186.2 | 37.1 | 45.3 | 182.7 | 300.8 | 59.4 | 73.2 |
-| CI to Z_N | 101.5 | 181.8 | 35.1 | 42.1 | 159.1 | 294.2 | 56.1 | 67.6 |
+| A to Z | 124.0 | 186.2 | 36.6 | 45.5 | 198.0 | 304.7 | 58.8 | 73.4 |
+| A to Z_N | 105.3 | 187.9 | 34.0 | 42.0 | 166.3 | 306.9 | 55.0 | 67.4 |
+| B to Z | 128.8 | 196.2 | 37.1 | 45.3 | 205.7 | 317.7 | 59.5 | 73.2 |
+| B to Z_N | 110.6 | 195.3 | 35.0 | 41.8 | 174.9 | 317.0 | 56.0 | 67.2 |
+| CI to Z | 114.9 | 185.2 | 36.9 | 45.2 | 182.0 | 299.1 | 59.2 | 73.1 |
+| CI to Z_N | 100.5 | 180.5 | 35.0 | 41.9 | 157.5 | 291.9 | 56.0 | 67.3 |
 
 Run: `make char`, Liberty `ebpass_typ_1p20V_25C.lib` and `ebpass_slow_1p08V_125C.lib`.
 
@@ -63,9 +63,9 @@ The internal energy of one output event is given below for each related pin at t
 
 | Related pin | Z rising typ (fJ) | Z falling typ (fJ) | Z rising slow (fJ) | Z falling slow (fJ) |
 |-------------|-------------------|--------------------|--------------------|---------------------|
-| A | 12.98 | 14.97 | 10.78 | 12.52 |
-| B | 16.59 | 20.76 | 13.42 | 16.79 |
-| CI | 16.70 | 17.55 | 13.43 | 14.09 |
+| A | 12.91 | 14.91 | 10.72 | 12.47 |
+| B | 16.32 | 20.73 | 13.19 | 16.76 |
+| CI | 16.47 | 17.55 | 13.24 | 14.08 |
 
 Run: `make char`, Liberty `ebpass_typ_1p20V_25C.lib` and `ebpass_slow_1p08V_125C.lib`.
 

@@ -24,12 +24,12 @@ The signal pins are listed below, with the input capacitance of the Liberty. VDD
 
 | Pin | Direction | Role | Typ (fF) | Slow (fF) |
 |-----|-----------|------|----------|-----------|
-| A | input | pass | 15.10 | 15.13 |
-| A_N | input | pass | 15.66 | 15.70 |
-| B | input | control | 7.22 | 7.11 |
-| B_N | input | control | 6.19 | 6.07 |
-| CI | input | control | 3.36 | 3.29 |
-| CI_N | input | control | 2.26 | 2.21 |
+| A | input | pass | 15.60 | 15.69 |
+| A_N | input | pass | 16.46 | 16.49 |
+| B | input | control | 7.51 | 7.39 |
+| B_N | input | control | 6.38 | 6.26 |
+| CI | input | control | 3.49 | 3.42 |
+| CI_N | input | control | 2.78 | 2.73 |
 | Z | output |  |  |  |
 | Z_N | output |  |  |  |
 
@@ -50,12 +50,12 @@ The delays and output slews of every arc are given below at an input slew of 35 
 
 | Arc | Rise typ (ps) | Fall typ (ps) | Rise slew typ (ps) | Fall slew typ (ps) | Rise slow (ps) | Fall slow (ps) | Rise slew slow (ps) | Fall slew slow (ps) |
 |-----|---------------|---------------|--------------------|--------------------|----------------|----------------|---------------------|---------------------|
-| A to Z | 120.2 | 76.5 | 150.2 | 60.1 | 196.6 | 117.7 | 227.7 | 101.1 |
-| A to Z_N | 123.3 | 68.1 | 164.9 | 56.5 | 202.6 | 103.7 | 250.3 | 95.5 |
-| B to Z | 125.9 | 72.7 | 131.1 | 64.8 | 203.1 | 111.7 | 214.0 | 106.4 |
-| B to Z_N | 125.3 | 69.6 | 131.4 | 60.2 | 202.7 | 106.5 | 215.6 | 99.2 |
-| CI to Z | 112.8 | 61.0 | 130.7 | 63.4 | 180.7 | 91.7 | 213.9 | 104.5 |
-| CI to Z_N | 112.9 | 57.7 | 130.2 | 58.4 | 181.5 | 86.2 | 214.6 | 96.3 |
+| A to Z | 126.8 | 70.9 | 169.6 | 55.1 | 208.2 | 108.2 | 249.3 | 93.0 |
+| A to Z_N | 122.8 | 78.1 | 152.7 | 62.4 | 201.3 | 120.3 | 234.4 | 104.7 |
+| B to Z | 129.0 | 72.6 | 132.9 | 61.3 | 208.9 | 111.5 | 217.8 | 101.1 |
+| B to Z_N | 129.6 | 74.2 | 137.6 | 67.3 | 209.3 | 114.3 | 224.6 | 110.9 |
+| CI to Z | 116.5 | 58.8 | 136.7 | 59.1 | 187.6 | 88.2 | 225.9 | 97.4 |
+| CI to Z_N | 115.2 | 63.4 | 136.3 | 65.6 | 184.7 | 95.9 | 223.3 | 108.0 |
 
 Run: `make char`, Liberty `ebpass_typ_1p20V_25C.lib` and `ebpass_slow_1p08V_125C.lib`.
 
@@ -63,9 +63,9 @@ The internal energy of one output event is given below for each related pin at t
 
 | Related pin | Z rising typ (fJ) | Z falling typ (fJ) | Z rising slow (fJ) | Z falling slow (fJ) |
 |-------------|-------------------|--------------------|--------------------|---------------------|
-| A | 3.80 | 2.57 | 3.49 | 2.45 |
-| B | 5.07 | 3.76 | 4.18 | 3.12 |
-| CI | 5.13 | 3.75 | 4.15 | 3.03 |
+| A | 2.72 | 4.12 | 2.57 | 3.77 |
+| B | 3.89 | 5.47 | 3.22 | 4.50 |
+| CI | 3.89 | 5.50 | 3.15 | 4.45 |
 
 Run: `make char`, Liberty `ebpass_typ_1p20V_25C.lib` and `ebpass_slow_1p08V_125C.lib`.
 

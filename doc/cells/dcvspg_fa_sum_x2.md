@@ -24,12 +24,12 @@ The signal pins are listed below, with the input capacitance of the Liberty. VDD
 
 | Pin | Direction | Role | Typ (fF) | Slow (fF) |
 |-----|-----------|------|----------|-----------|
-| A | input | pass | 18.98 | 18.89 |
-| A_N | input | pass | 19.24 | 19.15 |
-| B | input | control | 7.22 | 7.10 |
-| B_N | input | control | 6.19 | 6.08 |
-| CI | input | control | 3.36 | 3.29 |
-| CI_N | input | control | 2.26 | 2.20 |
+| A | input | pass | 19.50 | 19.44 |
+| A_N | input | pass | 20.04 | 19.94 |
+| B | input | control | 7.51 | 7.39 |
+| B_N | input | control | 6.37 | 6.25 |
+| CI | input | control | 3.49 | 3.42 |
+| CI_N | input | control | 2.79 | 2.73 |
 | Z | output |  |  |  |
 | Z_N | output |  |  |  |
 
@@ -50,12 +50,12 @@ The delays and output slews of every arc are given below at an input slew of 35 
 
 | Arc | Rise typ (ps) | Fall typ (ps) | Rise slew typ (ps) | Fall slew typ (ps) | Rise slow (ps) | Fall slow (ps) | Rise slew slow (ps) | Fall slew slow (ps) |
 |-----|---------------|---------------|--------------------|--------------------|----------------|----------------|---------------------|---------------------|
-| A to Z | 109.6 | 178.9 | 33.8 | 41.4 | 173.3 | 291.4 | 54.4 | 66.6 |
-| A to Z_N | 116.3 | 178.2 | 34.1 | 42.3 | 184.4 | 290.0 | 55.0 | 68.1 |
-| B to Z | 112.2 | 180.2 | 34.3 | 41.1 | 177.2 | 291.1 | 54.8 | 66.4 |
-| B to Z_N | 114.1 | 183.2 | 34.8 | 42.1 | 180.6 | 295.9 | 55.7 | 68.0 |
-| CI to Z | 99.8 | 167.5 | 34.0 | 41.0 | 156.0 | 269.4 | 54.4 | 66.3 |
-| CI to Z_N | 102.1 | 169.8 | 34.6 | 42.0 | 160.1 | 272.9 | 55.3 | 67.7 |
+| A to Z | 118.5 | 181.8 | 34.6 | 43.0 | 188.2 | 296.4 | 55.6 | 69.1 |
+| A to Z_N | 111.8 | 183.2 | 33.6 | 42.0 | 177.0 | 298.6 | 54.1 | 67.5 |
+| B to Z | 116.5 | 188.0 | 35.3 | 42.8 | 184.6 | 304.0 | 56.4 | 69.1 |
+| B to Z_N | 115.6 | 184.8 | 34.6 | 41.7 | 182.8 | 298.8 | 55.4 | 67.3 |
+| CI to Z | 105.2 | 173.3 | 35.0 | 42.7 | 165.3 | 278.8 | 55.9 | 69.1 |
+| CI to Z_N | 101.0 | 172.3 | 34.0 | 41.8 | 158.1 | 277.4 | 54.3 | 67.4 |
 
 Run: `make char`, Liberty `ebpass_typ_1p20V_25C.lib` and `ebpass_slow_1p08V_125C.lib`.
 
@@ -63,9 +63,9 @@ The internal energy of one output event is given below for each related pin at t
 
 | Related pin | Z rising typ (fJ) | Z falling typ (fJ) | Z rising slow (fJ) | Z falling slow (fJ) |
 |-------------|-------------------|--------------------|--------------------|---------------------|
-| A | 13.38 | 12.21 | 11.16 | 10.19 |
-| B | 14.57 | 13.38 | 11.81 | 10.84 |
-| CI | 14.61 | 13.37 | 11.76 | 10.75 |
+| A | 12.36 | 13.70 | 10.30 | 11.43 |
+| B | 13.50 | 14.96 | 10.94 | 12.12 |
+| CI | 13.50 | 14.98 | 10.86 | 12.06 |
 
 Run: `make char`, Liberty `ebpass_typ_1p20V_25C.lib` and `ebpass_slow_1p08V_125C.lib`.
 

@@ -24,12 +24,12 @@ The signal pins are listed below, with the input capacitance of the Liberty. VDD
 
 | Pin | Direction | Role | Typ (fF) | Slow (fF) |
 |-----|-----------|------|----------|-----------|
-| S | input | control | 2.08 | 2.02 |
-| S_N | input | control | 2.44 | 2.38 |
-| A | input | pass | 8.00 | 7.96 |
-| A_N | input | pass | 7.93 | 7.88 |
-| B | input | pass | 8.12 | 8.07 |
-| B_N | input | pass | 8.10 | 8.05 |
+| S | input | control | 2.26 | 2.20 |
+| S_N | input | control | 2.70 | 2.65 |
+| A | input | pass | 7.95 | 7.91 |
+| A_N | input | pass | 7.92 | 7.88 |
+| B | input | pass | 8.38 | 8.33 |
+| B_N | input | pass | 8.30 | 8.25 |
 | Z | output |  |  |  |
 | Z_N | output |  |  |  |
 
@@ -50,12 +50,12 @@ The delays and output slews of every arc are given below at an input slew of 35 
 
 | Arc | Rise typ (ps) | Fall typ (ps) | Rise slew typ (ps) | Fall slew typ (ps) | Rise slow (ps) | Fall slow (ps) | Rise slew slow (ps) | Fall slew slow (ps) |
 |-----|---------------|---------------|--------------------|--------------------|----------------|----------------|---------------------|---------------------|
-| S to Z | 64.4 | 110.5 | 25.1 | 35.6 | 95.3 | 172.6 | 39.8 | 57.8 |
-| S to Z_N | 64.7 | 110.7 | 25.1 | 35.8 | 95.9 | 172.9 | 39.9 | 58.0 |
-| A to Z | 63.0 | 104.6 | 24.8 | 36.1 | 93.0 | 165.7 | 39.6 | 58.2 |
-| A to Z_N | 63.3 | 104.8 | 24.8 | 36.3 | 93.5 | 166.1 | 39.6 | 58.5 |
-| B to Z | 63.0 | 104.6 | 24.8 | 36.1 | 93.0 | 165.7 | 39.6 | 58.2 |
-| B to Z_N | 63.3 | 104.8 | 24.8 | 36.3 | 93.5 | 166.1 | 39.6 | 58.5 |
+| S to Z | 64.4 | 110.4 | 25.0 | 35.6 | 95.3 | 172.4 | 39.8 | 57.8 |
+| S to Z_N | 64.5 | 110.5 | 25.1 | 35.7 | 95.6 | 172.7 | 39.9 | 58.0 |
+| A to Z | 63.0 | 104.5 | 24.8 | 36.1 | 93.0 | 165.6 | 39.6 | 58.2 |
+| A to Z_N | 63.2 | 104.6 | 24.8 | 36.2 | 93.2 | 165.8 | 39.6 | 58.4 |
+| B to Z | 63.1 | 104.5 | 24.8 | 36.1 | 93.1 | 165.6 | 39.6 | 58.2 |
+| B to Z_N | 63.2 | 104.6 | 24.8 | 36.2 | 93.2 | 165.8 | 39.6 | 58.4 |
 
 Run: `make char`, Liberty `ebpass_typ_1p20V_25C.lib` and `ebpass_slow_1p08V_125C.lib`.
 
@@ -63,9 +63,9 @@ The internal energy of one output event is given below for each related pin at t
 
 | Related pin | Z rising typ (fJ) | Z falling typ (fJ) | Z rising slow (fJ) | Z falling slow (fJ) |
 |-------------|-------------------|--------------------|--------------------|---------------------|
-| S | 11.02 | 10.73 | 8.83 | 8.59 |
-| A | 9.75 | 9.47 | 8.11 | 7.88 |
-| B | 9.75 | 9.47 | 8.11 | 7.89 |
+| S | 10.99 | 10.74 | 8.80 | 8.60 |
+| A | 9.72 | 9.48 | 8.09 | 7.89 |
+| B | 9.72 | 9.48 | 8.09 | 7.89 |
 
 Run: `make char`, Liberty `ebpass_typ_1p20V_25C.lib` and `ebpass_slow_1p08V_125C.lib`.
 

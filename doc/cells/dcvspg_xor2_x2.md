@@ -20,9 +20,9 @@ The signal pins are listed below, with the input capacitance of the Liberty. VDD
 
 | Pin | Direction | Role | Typ (fF) | Slow (fF) |
 |-----|-----------|------|----------|-----------|
-| A | input | pass | 9.50 | 9.48 |
-| A_N | input | pass | 9.79 | 9.77 |
-| B | input | control | 2.10 | 2.04 |
+| A | input | pass | 9.77 | 9.77 |
+| A_N | input | pass | 9.67 | 9.66 |
+| B | input | control | 2.32 | 2.27 |
 | B_N | input | control | 2.80 | 2.74 |
 | Z | output |  |  |  |
 | Z_N | output |  |  |  |
@@ -44,10 +44,10 @@ The delays and output slews of every arc are given below at an input slew of 35 
 
 | Arc | Rise typ (ps) | Fall typ (ps) | Rise slew typ (ps) | Fall slew typ (ps) | Rise slow (ps) | Fall slow (ps) | Rise slew slow (ps) | Fall slew slow (ps) |
 |-----|---------------|---------------|--------------------|--------------------|----------------|----------------|---------------------|---------------------|
-| A to Z | 63.4 | 105.2 | 24.8 | 36.2 | 93.7 | 166.6 | 39.6 | 58.3 |
-| A to Z_N | 63.6 | 105.4 | 24.8 | 36.3 | 94.0 | 167.0 | 39.6 | 58.5 |
-| B to Z | 64.4 | 110.7 | 25.1 | 35.7 | 95.4 | 173.0 | 39.9 | 57.9 |
-| B to Z_N | 64.8 | 110.9 | 25.1 | 35.8 | 96.1 | 173.2 | 39.9 | 58.1 |
+| A to Z | 63.8 | 105.9 | 24.8 | 36.3 | 94.3 | 167.8 | 39.6 | 58.5 |
+| A to Z_N | 63.9 | 106.0 | 24.9 | 36.4 | 94.5 | 168.0 | 39.7 | 58.6 |
+| B to Z | 64.7 | 111.1 | 25.1 | 35.8 | 95.9 | 173.7 | 39.9 | 58.1 |
+| B to Z_N | 65.0 | 111.3 | 25.1 | 35.9 | 96.3 | 173.9 | 39.9 | 58.2 |
 
 Run: `make char`, Liberty `ebpass_typ_1p20V_25C.lib` and `ebpass_slow_1p08V_125C.lib`.
 
@@ -55,8 +55,8 @@ The internal energy of one output event is given below for each related pin at t
 
 | Related pin | Z rising typ (fJ) | Z falling typ (fJ) | Z rising slow (fJ) | Z falling slow (fJ) |
 |-------------|-------------------|--------------------|--------------------|---------------------|
-| A | 9.76 | 9.48 | 8.12 | 7.90 |
-| B | 11.04 | 10.75 | 8.84 | 8.61 |
+| A | 9.79 | 9.52 | 8.15 | 7.93 |
+| B | 11.06 | 10.79 | 8.87 | 8.64 |
 
 Run: `make char`, Liberty `ebpass_typ_1p20V_25C.lib` and `ebpass_slow_1p08V_125C.lib`.
 
