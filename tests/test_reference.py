@@ -271,6 +271,19 @@ def test_netlist_garbled(text):
         verilog.parse(text)
 
 
+def test_netlist_supply_ports():
+    text = NAND.replace(" output y;", " output y;\n inout VDD;\n inout VSS;")
+    design = verilog.parse(text)
+    assert design.supplies == ["VDD", "VSS"]
+    assert (design.inputs, design.outputs) == (["a", "b"], ["y"])
+
+
+@pytest.mark.parametrize("port", ["inout VDD2;", "inout [1:0] VDD;", "inout vss;"])
+def test_netlist_other_inout_ports_fail(port):
+    with pytest.raises(verilog.NetlistError):
+        verilog.parse(NAND.replace(" output y;", f" output y;\n {port}"))
+
+
 # OpenROAD writes one declaration a line, so these forms were never needed; the reader
 # stops on them rather than misreading them
 @pytest.mark.xfail(strict=True, reason="listed miss: two declarations on one line are not read")

@@ -18,6 +18,10 @@ class Instance:
     pins: dict
 
 
+# supply ports, which OpenROAD writes as inout once a block has its power grid
+SUPPLIES = ("VDD", "VSS")
+
+
 @dataclass
 class Netlist:
     top:       str
@@ -25,6 +29,7 @@ class Netlist:
     outputs:   list = field(default_factory=list)
     instances: list = field(default_factory=list)
     assigns:   dict = field(default_factory=dict)
+    supplies:  list = field(default_factory=list)
 
     def cells(self):
         counts = {}
@@ -70,6 +75,8 @@ def parse(text):
             netlist.inputs += _bits(name, high or None, low or None)
         elif kind == "output":
             netlist.outputs += _bits(name, high or None, low or None)
+        elif kind == "inout" and name in SUPPLIES and not high:
+            netlist.supplies.append(name)
         elif kind == "inout":
             raise NetlistError(f"inout port {name} is not handled")
     for target, source in ASSIGN.findall(body):
