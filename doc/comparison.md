@@ -150,8 +150,8 @@ characterised `dcvspg_fa_carry_x2`.
 
 | Corner | Reference worst delay (ns) | Budget a stage (ps) | Carry stage from Liberty (ps) | Carry stage in the extracted chain bench (ps) |
 |--------|----------------------------|---------------------|-------------------------------|-----------------------------------------------|
-| typ_1p20V_25C | 1.161 | 116.1 | 211.0 | 145.6 |
-| slow_1p08V_125C | 1.834 | 183.4 | 350.9 | 240.8 |
+| typ_1p20V_25C | 1.161 | 116.1 | 212.2 | 148.2 |
+| slow_1p08V_125C | 1.834 | 183.4 | 352.7 | 244.8 |
 
 The Liberty figure is the worse edge of the CI to Z arc at its own output slew, loaded by the
 next carry, one sum cell and 1 fF (src/ebpass/compare/budget.py). The chain figure is the

@@ -77,14 +77,15 @@ worse edge per stage.
 
 The plan's schematic probe gave 157 ps a stage at the typical corner and 252 ps at the slow
 corner unbuffered, and 103 ps and 163 ps at drive 2. The drawn cells were measured on the
-netlists that `signoff extract` writes, by the spec rows of `signoff run` at commit fa5a8e2. The
+netlists that `signoff extract` writes, by the spec rows of `signoff run` on the cells of this
+release. The
 same bench on the committed CDL (`signoff sim signoff/ebpass.toml carry_chain --schematic`)
 gives 95.6 ps and 153.6 ps. The results are listed in the table below.
 
 | Chain | Typical (ps) | Slow (ps) | Limit (ps) |
 |-------|--------------|-----------|------------|
-| `dcvspg_fa_carry_x2`, extracted | 145.6 | 240.8 | 103 and 163 |
-| `dcvspg_fa_carry`, extracted | 192.7 | 318.0 | 157 and 252, printed only |
+| `dcvspg_fa_carry_x2`, extracted | 148.2 | 244.8 | 103 and 163 |
+| `dcvspg_fa_carry`, extracted | 201.8 | 333.2 | 157 and 252, printed only |
 
 Both chains miss, and the rows of drive 2 stand in signoff/pending with these values. The
 wiring of the drawn cells is the cause. At drive 1 each network keeps its two output switches
@@ -92,7 +93,7 @@ as a strip of their own, so that Z and Z_N meet in the middle of the row under t
 Z and Z_N rise straight into its drains. At drive 2 that arrangement leaves no lane for F and
 F_N to reach inverters past the cell's ends, because the four gate nets take the Metal2 lanes
 across the middle. Drive 2 therefore takes a wider arrangement with the pair at one end, where
-F_N carries 4.7 fF of wiring and F 2.4 fF, against about 0.7 fF on each inner node.
+F_N carries 4.6 fF of wiring and F 2.3 fF, against about 0.8 to 1.3 fF on each inner node.
 
 ## 6. Areas
 

@@ -91,7 +91,8 @@ or below its Via1 landing, inside the outline, and a pin whose own Metal2 lane l
 track takes a Via2 on that lane. `make route-cells` routes each cell over its own flipped copy,
 every pin joined to the same pin of the copy and to a block pin on Metal3, with Metal1 to Metal3
 (flow/cells/route.tcl), one OpenROAD run a cell in its own folder, and fails on any violation.
-Both targets are part of `make test`.
+In the same `make test` run every cell ended with 0 violations, after 1 to 30 iterations of the
+detailed router. Both targets are part of `make test`.
 
 A Metal2 blockage over the whole cell but the exits, drawn as OBS in each cell LEF, was tried as
 a way to steer the router. Because it also took away the vertical Metal2 that the flipped-copy
@@ -99,8 +100,9 @@ route needs, every cell so drawn ended that route with 13 to 38 violations, and 
 
 ## 5. Figures
 
-The figures below come from `make block` on the cells of this release. The reference figures
-are those of *ebpass comparison with the kit*, section 3.
+The figures below come from `make block` in a `make test` run on the cells of this release,
+with the other jobs of that target beside it on 8 cores. The reference figures are those of
+*ebpass comparison with the kit*, section 3.
 
 | Figure | lu8 | Reference, delay-driven | Reference, area-driven |
 |--------|-----|-------------------------|------------------------|
@@ -116,9 +118,9 @@ The routed block holds lu8 and the extra row. Its figures are listed below.
 | Core | 59.52 x 30.24 um (1799.9 um2) |
 | Cells | 44, 1711.2 um2 |
 | Utilisation | 95.1 % |
-| Signal wire | 3144 um, 636 vias |
+| Signal wire | 3804 um, 718 vias |
 | Detailed routing | 0 violations after 6 iterations, 0 access points off a track |
-| Run time | 46.7 s wall, 1.3 core-minutes |
+| Run time of OpenROAD | 79.1 s wall, 1.8 core-minutes |
 
 A bit of lu8 holds 200.0 um2 of cells, against the 157 um2 a bit that the reference's least
 core area gives over eight bits. Three cells grew by one site for their pin exits

@@ -225,20 +225,20 @@ and are not covered by these rules (section 6).
 - `other_load_ratio_outside` (2 fF against 16 fF), `driver_added_outside_ps` (`sg13g2_inv_1`,
   16 fF) and `driver_added_3k_ps` (the 3 kohm source of the review, 16 fF) are outside the rules.
 
-The figures below are from `signoff sim signoff/ebpass.toml review` on the extracted netlist of
-`dcvspg_mux2`.
+The figures below are from the review bench of `signoff run signoff/ebpass.toml` on the
+extracted netlist of `dcvspg_mux2` as drawn with its pin exits (4.32 um wide).
 
 | Figure | typ_1p20V_25C | slow_1p08V_125C |
 |--------|---------------|-----------------|
 | `other_load_ratio` | 1.0341 | 1.0357 |
-| `driver_added_ps` | 2.9652 | 5.3863 |
-| `driver_added_pct` | 3.2819 | 3.3954 |
-| `other_load_ratio_outside` | 1.9608 | 2.0413 |
-| `driver_added_outside_ps` | 30.518 | 54.728 |
-| `driver_added_3k_ps` | 102.83 | 110.95 |
+| `driver_added_ps` | 3.0023 | 5.4466 |
+| `driver_added_pct` | 3.2539 | 3.3658 |
+| `other_load_ratio_outside` | 1.9614 | 2.0419 |
+| `driver_added_outside_ps` | 30.607 | 54.868 |
+| `driver_added_3k_ps` | 102.91 | 111.06 |
 
-The largest `driver_added_ps` lies at 16 fF, where it is 1.5 % (typical) and 1.7 % (slow) of the
-delay. At 0.5 fF the driven pin is faster than the replay by 2.48 ps and 3.95 ps, because the pin
+The largest `driver_added_ps` lies at 16 fF, where it is 1.6 % (typical) and 1.7 % (slow) of the
+delay. At 0.5 fF the driven pin is faster than the replay by 2.46 ps and 3.91 ps, because the pin
 capacitance overstates the load there. The 2 ps bound of the `pass_input_driver` row is
 therefore tighter than the tolerance that the rule keeps, and that row cannot be met with the
 least driver. The percentage figure is the one to bind.
