@@ -223,8 +223,6 @@ class LaneRouter(Router):
     keeps that lane on a Metal1 track, where a Via2 can land on it, and places its pad
     after the lane."""
 
-    pins_follow_nets = True
-
     def __init__(self, frame, plan, board, terminals, pins, budget=ROUTE_BUDGET, exits=False):
         super().__init__(frame, board, terminals, pins, budget, exits)
         self.plan = plan

@@ -15,7 +15,6 @@ CELLS = ("dcvspg_xor2", "dcvspg_mux2", "dcvspg_fa_sum", "dcvspg_fa_carry", "dpl_
 # restoring output inverters already, so one drive
 SINGLE_DRIVE = ("dpl_lu",)
 SUFFIX = {1: "", 2: "_x2"}
-
 HINTS = Path(__file__).with_name("hints.toml")
 
 

@@ -405,8 +405,6 @@ def placements(frame, gate, pitches):
 # ------------------------------------------------------------------------------
 
 class Router:
-    pins_follow_nets = True
-
     def __init__(self, frame, board, terminals, pins, budget=ROUTE_BUDGET, exits=False,
                  passage=None):
         self.frame = frame
@@ -732,7 +730,7 @@ class Router:
         self.start = len(self.board.shapes)
         nets = [(net, False) for net in self.order()]
         pins = [(net, True) for net in self.pins]
-        steps = nets + pins if self.pins_follow_nets or not self.exits else pins + nets
+        steps = nets + pins
         try:
             return self.search(steps, 0) is None
         except Exhausted:
@@ -797,7 +795,7 @@ class Router:
         if self.tries > self.budget:
             raise Exhausted
         if self.exits:
-            waiting = {net for net, pin in steps if not pin} if self.pins_follow_nets else set()
+            waiting = {net for net, pin in steps if not pin}
             candidates = [step for step in steps if not step[1] or step[0] not in waiting]
         else:
             candidates = [step for step in steps if not step[1]] or steps
