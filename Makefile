@@ -16,7 +16,7 @@ LIBS     = $(CORNERS:%=lib/ebpass_%.lib)
 GDS      = $(CELLS:%=$(OUT)/%.gds)
 SOURCES  = $(shell find src -name '*.py' -o -name '*.toml')
 
-.PHONY: all install cells views char datasheets build/doc/cells hints check synth-speed swing-deck drc lvs signoff sim sim-gates reference sweep second-opinion signoff-reference test pending clean
+.PHONY: all install cells views char datasheets build/doc/cells hints check synth-speed swing-deck drc lvs signoff sim reference sweep second-opinion signoff-reference test pending clean
 
 all: install cells char signoff
 
@@ -113,17 +113,17 @@ BENCH     = tb/lu8_tb.v
 RUNS      = adder logic workload
 MACRO     = build/lu8
 
-# one run of the bench on a compiled model: MODEL RUN PLUSARGS
+# one run of the bench on a compiled model: MODEL RUN
 define bench_run
-vvp -n $(SIM)/$(1).vvp +test=$(2) $(3) > $(SIM)/$(1).$(2).out || exit 1; \
+vvp -n $(SIM)/$(1).vvp +test=$(2) > $(SIM)/$(1).$(2).out || exit 1; \
 grep -qx 'BENCH PASS' $(SIM)/$(1).$(2).out && ! grep -q 'BENCH FAIL' $(SIM)/$(1).$(2).out \
     || { tail -n 5 $(SIM)/$(1).$(2).out; exit 1; }; \
 echo "$(1) $(2): `grep -m 1 '^checked' $(SIM)/$(1).$(2).out`, BENCH PASS"
 endef
 
-# every run on the single-rail RTL and on the dual-rail wrapper, under Icarus, then
-# on the macro's gate-level netlist
-sim: sim-gates
+# every run on the single-rail RTL and on the dual-rail wrapper, under Icarus; the
+# macro's gate-level netlist runs in signoff/lu8.toml
+sim:
 	mkdir -p $(SIM)
 	iverilog -g2005 -o $(SIM)/lu8.vvp $(BENCH) rtl/lu8.v
 	iverilog -g2005 -DLU8_DUAL -o $(SIM)/lu8_dual.vvp $(BENCH) rtl/lu8.v rtl/lu8_dual.v
@@ -132,18 +132,8 @@ sim: sim-gates
 	    $(call bench_run,lu8_dual,$$run); \
 	done
 
-# The cell models run about a hundred times slower than the RTL, so every select code
-# is sampled here (4096 fixed-seed vectors a code) rather than swept.
-sim-gates: $(MACRO)/lu8.v
-	mkdir -p $(SIM)
-	iverilog -g2005 -DLU8_DUAL -DLU8_DUT=lu8 -o $(SIM)/lu8_gates.vvp $(BENCH) $(MACRO)/lu8.v verilog/*.v
-	for run in $(RUNS); do \
-	    $(call bench_run,lu8_gates,$$run,+sampled); \
-	    sed -n 's/^checked [0-9]* vectors, \([0-9]*\) errors$$/errors = \1/p' $(SIM)/lu8_gates.$$run.out; \
-	done
-
 # netlist and tiled placement of the 8-bit slice and its routed block
-$(MACRO)/lu8.v $(MACRO)/lu8_block.v &: $(SOURCES) $(GDS)
+$(MACRO)/lu8_dual.v $(MACRO)/lu8_block.v &: $(SOURCES) $(GDS)
 	$(EBPASS) macro lu8 --bits 8 --lef $(OUT) --out $(MACRO)
 
 # OpenROAD-flow-scripts at the delay-driven and the area-driven setting, each in
@@ -194,30 +184,33 @@ signoff-reference: reference
 # ------------------------------------------------------------------------------
 
 BLOCK     = build/block
+BLOCKS    = lu8_dual lu8_block
 TECH_LEF  = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 GDS_MAP   = $(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.map
 
 .PHONY: block
 
+# lu8_dual is the macro that signoff/lu8.toml judges; lu8_block adds a row of the cells
+# that lu8 leaves out, for the routed check of signoff/ebpass.toml
+block: $(BLOCKS:%=$(BLOCK)/%/final.gds)
+
 # the tiled netlist, placed and routed by OpenROAD in a fresh run folder, then the
 # cell layouts merged into the routed GDS; the run's figures go to figures.txt
-block: $(BLOCK)/lu8_block.gds
-
-$(BLOCK)/lu8_block.gds: $(MACRO)/lu8_block.v flow/block/route.tcl flow/block/merge.py flow/tracks.tcl
-	rm -rf $(BLOCK)
-	mkdir -p $(BLOCK)
-	BLOCK_INPUTS=$(MACRO) BLOCK_CELLS=$(OUT) BLOCK_RUN=$(BLOCK) \
-	    /usr/bin/time -f "block routing %e s wall, %U s user, %S s system" -o $(BLOCK)/time.txt \
-	    openroad -no_init -no_splash -exit flow/block/route.tcl > $(BLOCK)/route.log 2>&1 \
-	    || { tail -n 30 $(BLOCK)/route.log; exit 1; }
-	{ grep -E '^(violations|access points off track|block) ' $(BLOCK)/route.log; \
-	  grep -E '^Total (wire length|number of vias) = ' $(BLOCK)/route.log | tail -n 2; } > $(BLOCK)/figures.txt
-	cat $(BLOCK)/time.txt >> $(BLOCK)/figures.txt
-	$(PYTHON) flow/block/merge.py --def $(BLOCK)/lu8_block.def --top lu8_block --map $(GDS_MAP) \
+$(BLOCK)/%/final.gds: $(MACRO)/%.v flow/block/route.tcl flow/block/merge.py flow/tracks.tcl
+	rm -rf $(BLOCK)/$*
+	mkdir -p $(BLOCK)/$*
+	BLOCK_DESIGN=$* BLOCK_INPUTS=$(MACRO) BLOCK_CELLS=$(OUT) BLOCK_RUN=$(BLOCK)/$* \
+	    /usr/bin/time -f "block routing %e s wall, %U s user, %S s system" -o $(BLOCK)/$*/time.txt \
+	    openroad -no_init -no_splash -exit flow/block/route.tcl > $(BLOCK)/$*/route.log 2>&1 \
+	    || { tail -n 30 $(BLOCK)/$*/route.log; exit 1; }
+	{ grep -E '^(violations|access points off track|block) ' $(BLOCK)/$*/route.log; \
+	  grep -E '^Total (wire length|number of vias) = ' $(BLOCK)/$*/route.log | tail -n 2; } > $(BLOCK)/$*/figures.txt
+	cat $(BLOCK)/$*/time.txt >> $(BLOCK)/$*/figures.txt
+	$(PYTHON) flow/block/merge.py --def $(BLOCK)/$*/$*.def --top $* --map $(GDS_MAP) \
 	    --lef $(TECH_LEF) $(OUT)/ebpass_site.lef $(CELLS:%=$(OUT)/%.lef) \
-	    --gds $(GDS) --out $(BLOCK)/merged.gds
-	mv $(BLOCK)/merged.gds $@
-	cat $(BLOCK)/figures.txt
+	    --gds $(GDS) --out $(BLOCK)/$*/merged.gds
+	mv $(BLOCK)/$*/merged.gds $@
+	sed 's/^/$*: /' $(BLOCK)/$*/figures.txt
 
 # ------------------------------------------------------------------------------
 # Sign-off

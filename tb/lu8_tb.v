@@ -26,17 +26,13 @@ module lu8_tb;
     integer code;
     integer vector;
     integer samples;
-    integer sampled_only = 0;
 
-    // Device under test; the macro's gate-level netlist takes the wrapper's place
+    // Device under test; the macro's gate-level netlist has the wrapper's name
 `ifdef LU8_DUAL
-`ifndef LU8_DUT
-`define LU8_DUT lu8_dual
-`endif
     wire [7:0] y_n;
     wire       co_n;
 
-    `LU8_DUT dut (
+    lu8_dual dut (
         .a(a), .a_n(~a), .b(b), .b_n(~b), .ci(ci), .ci_n(~ci), .sub(sub), .sub_n(~sub),
         .m(m), .m_n(~m), .s0(s0), .s0_n(~s0), .s1(s1), .s1_n(~s1),
         .y(y), .y_n(y_n), .co(co), .co_n(co_n)
@@ -153,27 +149,20 @@ module lu8_tb;
         if ($value$plusargs("period_ns=%f", period_ns)) ;
         if ($value$plusargs("seed=%d", seed)) ;
         if ($value$plusargs("samples=%d", samples)) ;
-        // +sampled draws every code's operands, for the slower gate-level runs
-        if ($test$plusargs("sampled"))
-            sampled_only = 1;
         random_state = (seed == 0) ? 32'h2545f491 : seed;
         {a, b, ci, sub, m, s0, s1} = 0;
 
         // Adder: every code with m = 1
         if (test == "adder" || test == "all")
             for (code = 0; code < 16; code = code + 1)
-                if (code[1]) begin
-                    if (sampled_only)
-                        sampled(code[3:0], samples);
-                    else
-                        exhaustive(code[3:0]);
-                end
+                if (code[1])
+                    exhaustive(code[3:0]);
 
         // Logic unit: XOR codes in full, the others sampled
         if (test == "logic" || test == "all")
             for (code = 0; code < 16; code = code + 1)
                 if (!code[1]) begin
-                    if (code[3:2] == 2'b00 && !sampled_only)
+                    if (code[3:2] == 2'b00)
                         exhaustive(code[3:0]);
                     else
                         sampled(code[3:0], samples);

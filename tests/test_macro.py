@@ -16,7 +16,7 @@ ROOT    = Path(__file__).parents[1]
 CASES   = Path(__file__).parent / "cases" / "macro"
 LEF     = ROOT / "lef"
 LIBRARY = cli.library_cells()
-ROUTED  = ROOT / "build" / "block" / "lu8_block.v"
+ROUTED  = ROOT / "build" / "block" / "lu8_block" / "lu8_block.v"
 
 
 def planted(name):
@@ -94,7 +94,7 @@ def test_written_netlist_reads_back():
     design = macro.lu8("ripple", 8)
     text = macro.verilog(design, "test")
     back = reader.parse(text)
-    assert back.top == "lu8"
+    assert back.top == "lu8_dual"
     assert sorted(back.inputs) == sorted(design.inputs)
     assert sorted(back.outputs) == sorted(design.outputs)
     assert [item.name for item in back.instances] == [item.name for item in design.instances]
@@ -262,8 +262,9 @@ def test_macro_command_writes_netlists(tmp_path, capsys):
     out = tmp_path / "lu8"
     assert cli.main(["macro", "lu8", "--bits", "4", "--lef", str(LEF), "--out", str(out)]) == 0
     assert sorted(path.name for path in out.iterdir()) == [
-        "lu8.v", "lu8_block.json", "lu8_block.v", "lu8_block_place.tcl"]
-    assert family.check(reader.read(out / "lu8.v")) == []
+        "lu8_block.json", "lu8_block.v", "lu8_block_place.tcl",
+        "lu8_dual.json", "lu8_dual.v", "lu8_dual_place.tcl"]
+    assert family.check(reader.read(out / "lu8_dual.v")) == []
 
 
 @pytest.mark.parametrize("arguments", [

@@ -1,8 +1,8 @@
 # ------------------------------------------------------------------------------
-# route.tcl  Place and route of the lu8 block
+# route.tcl  Place and route of an ebpass block
 # ------------------------------------------------------------------------------
 
-set design  lu8_block
+set design  $::env(BLOCK_DESIGN)
 set inputs  $::env(BLOCK_INPUTS)
 set cells   $::env(BLOCK_CELLS)
 set run     $::env(BLOCK_RUN)
@@ -149,6 +149,7 @@ puts [format "block cells %d, %.1f um2, utilisation %.1f %%" [llength [$block ge
 write_db      $run/6_final.odb
 write_def     $run/$design.def
 write_verilog $run/$design.v
+write_abstract_lef $run/$design.lef
 
 if {$violations != 0} {
     puts "detailed routing left $violations violations"

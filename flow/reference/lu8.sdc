@@ -1,8 +1,8 @@
 # ------------------------------------------------------------------------------
-# lu8.sdc  Virtual clock and port constraints of the reference
+# lu8.sdc  Virtual clock and port constraints of lu8
 # ------------------------------------------------------------------------------
 
-current_design lu8
+# The reference (top lu8) and the macro (top lu8_dual) are timed under this one file.
 
 # Period from the setting's run, in ns
 set clk_period $::env(LU8_PERIOD_NS)

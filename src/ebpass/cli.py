@@ -239,7 +239,8 @@ def macro_command(arguments):
         design = macro_netlist.lu8(arguments.structure, arguments.bits)
         routed = macro_netlist.block(design, library_cells())
         sizes = tiler.cell_sizes([item.cell for item in routed.instances], arguments.lef)
-        placed = tiler.tile(routed.instances, sizes)
+        placements = {netlist.name: tiler.tile(netlist.instances, sizes)
+                      for netlist in (design, routed)}
     except (macro_netlist.NetlistError, tiler.TileError) as error:
         raise UsageError(str(error)) from None
     for netlist in (design, routed):
@@ -250,18 +251,19 @@ def macro_command(arguments):
     command = f"ebpass macro {arguments.name} --bits {arguments.bits}"
     if arguments.structure != "ripple":
         command += f" --structure {arguments.structure}"
-    texts = {
-        f"{design.name}.v":             macro_netlist.verilog(design, command),
-        f"{routed.name}.v":             macro_netlist.verilog(routed, command),
-        f"{routed.name}_place.tcl":     tiler.placement_tcl(placed, command),
-        f"{routed.name}.json":          tiler.placement_json(placed, sizes, command),
-    }
+    texts = {}
+    for netlist in (design, routed):
+        placed = placements[netlist.name]
+        texts[f"{netlist.name}.v"] = macro_netlist.verilog(netlist, command)
+        texts[f"{netlist.name}_place.tcl"] = tiler.placement_tcl(placed, command)
+        texts[f"{netlist.name}.json"] = tiler.placement_json(placed, sizes, command)
     files = {name: (lambda path, text=text: path.write_text(text)) for name, text in texts.items()}
     for path in _publish(files, _writable(arguments.out)):
         print(f"wrote {path}")
-    width, height, rows = tiler.extent(placed, sizes)
-    print(f"{routed.name}: {len(routed.instances)} cells in {rows} rows, "
-          f"{width:.2f} x {height:.2f} um")
+    for netlist in (design, routed):
+        width, height, rows = tiler.extent(placements[netlist.name], sizes)
+        print(f"{netlist.name}: {len(netlist.instances)} cells in {rows} rows, "
+              f"{width:.2f} x {height:.2f} um")
 
 
 def parser():

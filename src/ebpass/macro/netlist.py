@@ -101,7 +101,7 @@ def lu8(structure="ripple", bits=8):
     if bits < 1:
         raise NetlistError(f"{bits} bits: a slice needs at least one")
 
-    design = Design("lu8")
+    design = Design("lu8_dual")
     for bus in BUSES:
         for index in range(bits):
             design.inputs += pair(bus, index)
@@ -160,9 +160,9 @@ def spare_row(cells):
     return inputs, list(pair("spare_z")), instances
 
 
-def block(design, library):
+def block(design, library, name="lu8_block"):
     inputs, outputs, instances = spare_row(unused_cells(design, library))
-    return Design(f"{design.name}_block", design.inputs + inputs, design.outputs + outputs,
+    return Design(name, design.inputs + inputs, design.outputs + outputs,
                   design.instances + instances)
 
 
