@@ -16,7 +16,7 @@ LIBS     = $(CORNERS:%=lib/ebpass_%.lib)
 GDS      = $(CELLS:%=$(OUT)/%.gds)
 SOURCES  = $(shell find src -name '*.py' -o -name '*.toml')
 
-.PHONY: all install cells views char datasheets build/doc/cells hints check synth-speed swing-deck drc lvs signoff sim reference sweep second-opinion signoff-reference test pending clean
+.PHONY: all install cells views char datasheets build/doc/cells hints check synth-speed swing-deck drc lvs signoff signoff-macro sim reference sweep second-opinion signoff-reference test pending clean
 
 all: install cells char signoff
 
@@ -179,6 +179,9 @@ sweep:
 signoff-reference: reference
 	$(SIGNOFF) run signoff/lu8_ref.toml
 
+signoff-macro: block
+	$(SIGNOFF) run signoff/lu8.toml
+
 # ------------------------------------------------------------------------------
 # lu8 block
 # ------------------------------------------------------------------------------
@@ -235,6 +238,7 @@ test: cells char build/doc/cells pending
 	$(EBPASS) check
 	PYTHONPATH=src $(PYTHON) -m pytest -q tests
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/lu8.toml
 	$(SIGNOFF) run signoff/lu8_ref.toml
 
 clean:

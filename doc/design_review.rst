@@ -367,3 +367,39 @@ plan and the test or run that covers each one are given in the table below.
      - The budget is taken from extracted stages at both corners.
      - *ebpass comparison with the kit*, section 5, and the carry-path study.
 
+
+6. Revision 4
+=============
+
+The plan was reviewed again after the characterisation, the reference and the first macro had
+landed. The findings, the fix taken into the plan and the test or run that covers each one are
+given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R20
+     - The lu8 testbench on the macro's netlist stood as a 'tool:' row, because a command bench
+       of a cell library must read a SPICE netlist, while a block configuration of the macro
+       with the cells' Liberty as ``extra_lib`` and their Verilog as ``[sim] models`` runs it.
+     - medium
+     - The macro is signed off as a block under the reference's constraints, and the command
+       bench and its row are removed.
+     - ``signoff run signoff/lu8.toml`` in ``make test``: gatesim on the generated and the
+       routed netlist, with the faults ``dpl_lu_s0_s1_model_lu8`` and
+       ``fa_carry_x2_model_ci_n`` (*ebpass lu8 macro*, section 6).
+   * - R21
+     - Every adder structure can miss the target on area. The reference's least core area is
+       1257.4 um2 (area-driven, 70 %), or 157 um2 a bit over eight bits, and the ripple tile
+       holds 200.0 um2 a bit.
+     - high
+     - Each structure's tile is held to 157 um2 a bit, and ``dpl_lu`` and the b xor sub stage
+       are where the cut is sought.
+     - The goal ``core_area_per_bit_um2`` of ``signoff/lu8.toml``, which stands as the pending
+       row ``lu8:goals:core_area_per_bit_um2`` until a tile holds at most 157 um2 a bit.

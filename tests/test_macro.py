@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from ebpass import cli
+from ebpass.compare import area
 from ebpass.compare import netlist as reader
 from ebpass.macro import family, tiler
 from ebpass.macro import netlist as macro
@@ -17,6 +18,8 @@ CASES   = Path(__file__).parent / "cases" / "macro"
 LEF     = ROOT / "lef"
 LIBRARY = cli.library_cells()
 ROUTED  = ROOT / "build" / "block" / "lu8_block" / "lu8_block.v"
+MACRO   = ROOT / "build" / "block" / "lu8_dual" / "lu8_dual.v"
+LIBERTY = sorted((ROOT / "lib").glob("ebpass_*.lib"))
 
 
 def planted(name):
@@ -120,6 +123,29 @@ def test_routed_block_netlist_keeps_the_rules():
     routed = reader.read(ROUTED)
     assert {item.cell for item in routed.instances} == set(LIBRARY)
     assert family.check(routed) == []
+
+
+def test_routed_macro_netlist_keeps_the_rules():
+    if not MACRO.is_file():
+        pytest.fail(f"no routed netlist at {MACRO}, run make block first")
+    assert family.check(reader.read(MACRO)) == []
+
+
+# Stands in for signoff's crossings check, which cannot judge a design with no register
+def test_routed_macro_holds_no_register():
+    if not MACRO.is_file():
+        pytest.fail(f"no routed netlist at {MACRO}, run make block first")
+    assert LIBERTY
+    assert {item.cell for item in reader.read(MACRO).instances} <= set(LIBRARY)
+    for liberty in LIBERTY:
+        assert area.sequential_cells(MACRO, liberty) == []
+
+
+def test_macro_register_check_fails_on_a_kit_flop(tmp_path):
+    netlist = tmp_path / "flop.v"
+    netlist.write_text("module top (d, q);\n input d;\n output q;\n"
+                       " sg13g2_dfrbp_1 register (.D(d), .Q(q));\nendmodule\n")
+    assert not {item.cell for item in reader.read(netlist).instances} <= set(LIBRARY)
 
 
 @pytest.mark.parametrize("name, rule", [

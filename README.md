@@ -40,19 +40,22 @@ for a full-adder cell; `make hints` renews the file. The make
 targets of this stage are `cells`, `drc`, `lvs`, `char`, `views` (copies the built Liberty, LEF
 and Verilog into `lib/`, `lef/` and `verilog/`), `datasheets`, `hints`, `synth-speed` (run times of synth on fixed-seed random tables),
 `swing-deck` (the deck of the DC full-swing bench, from `[library] cells`), `sim`, `reference`,
-`sweep`, `second-opinion`, `signoff-reference`, `sim-gates`, `block`, `route-cells` and `test`. An unknown cell or drive, a bad
+`sweep`, `second-opinion`, `signoff-reference`, `block`, `signoff-macro`, `route-cells` and `test`. An unknown cell or drive, a bad
 truth table, a garbled hints file, or an output folder that cannot be written, gives one line
 on stderr and exit status 2, and nothing is left half-written.
 
 The lu8 slice is described once in RTL (rtl/lu8.v), which is also the reference design, and
 rtl/lu8_dual.v wraps it with the complement ports of the dual-rail macro. `make sim` runs the
-self-checking testbench tb/lu8_tb.v on both under Icarus, and on the gate-level netlist that
-`ebpass macro lu8` writes, with the cells' Verilog models (`make sim-gates`, 4096 fixed-seed
-vectors on each select code). `make block` places that netlist as the tiler gives it, routes
-it with OpenROAD on Metal1 to Metal4 (flow/block) and merges the cell layouts into its GDS, which
-signoff's `routed` check takes through the kit's DRC and LVS. `make route-cells` routes each cell
-over its own flipped copy to Metal3 (flow/cells). Both fail unless detailed routing ends with 0
-violations, and both are part of `make test`. The macro, its tiling and its routing are
+self-checking testbench tb/lu8_tb.v on both under Icarus. `make block` places the netlist that
+`ebpass macro lu8` writes (module `lu8_dual`) as the tiler gives it, routes it with OpenROAD on
+Metal1 to Metal4 (flow/block) and merges the cell layouts into its GDS. It routes lu8 with one
+more row of the unused cells too, which signoff's `routed` check takes through the kit's DRC and
+LVS. `signoff run signoff/lu8.toml` (`make signoff-macro`) signs off the macro as a block under
+the reference's constraints: the testbench on the generated and the routed netlist with the
+cells' Verilog models, equivalence with the RTL, timing at both corners with the project's
+Liberty, power, DRC and LVS. `make route-cells` routes each cell
+over its own flipped copy to Metal3 (flow/cells). `make block` and `make route-cells` fail unless
+detailed routing ends with 0 violations, and all three are part of `make test`. The macro, its tiling, its routing and its sign-off are
 described in *ebpass lu8 macro*. `make reference` maps the RTL onto
 `sg13g2_stdcell` with OpenROAD-flow-scripts at a delay-driven and an area-driven setting and
 writes their area, worst delay and energy per operation, and `signoff run signoff/lu8_ref.toml`

@@ -73,14 +73,17 @@ worse edge per stage.
 | 1 | 4 | 95.2 | 153.2 |
 | 2 | 3 | 103.7 | 166.2 |
 
-## 5. Drawn cells against the plan's probe
+## 5. Carry stage
 
-The plan's schematic probe gave 157 ps a stage at the typical corner and 252 ps at the slow
-corner unbuffered, and 103 ps and 163 ps at drive 2. The drawn cells were measured on the
-netlists that `signoff extract` writes, by the spec rows of `signoff run` on the cells of this
-release. The
-same bench on the committed CDL (`signoff sim signoff/ebpass.toml carry_chain --schematic`)
-gives 95.6 ps and 153.6 ps. The results are listed in the table below.
+The carry stage of each drive is held to a limit of the library's own, given in the rows
+`carry_stage_typ`, `carry_stage_slow`, `carry_stage_x1_typ` and `carry_stage_x1_slow` of the
+sign-off configuration. *ebpass architecture*, section 5, sets them from its schematic chains of
+eight carries, each loaded by the next carry, one sum cell and 1 fF: 103 ps a stage at the typical
+corner and 163 ps at the slow corner at drive 2, and 157 ps and 252 ps at drive 1. Those chains
+were not run in this project. The same bench on the committed CDL (`signoff sim
+signoff/ebpass.toml carry_chain --schematic`) gives 95.6 ps and 153.6 ps at drive 2, within both
+limits. The drawn cells were measured on the netlists that `signoff extract` writes, by the spec
+rows of `signoff run` on the cells of this release. The results are listed in the table below.
 
 | Chain | Typical (ps) | Slow (ps) | Limit (ps) |
 |-------|--------------|-----------|------------|

@@ -49,19 +49,24 @@ below.
 
 | File | Contents |
 |------|----------|
-| lu8.v | structural netlist of the macro |
-| lu8_block.v | the routed block: lu8 and one more row of the cells that lu8 does not use |
-| lu8_block_place.tcl | the placement, as OpenROAD commands relative to the core origin |
-| lu8_block.json | the same placement and the size of the tile |
+| lu8_dual.v | structural netlist of the macro, module `lu8_dual` |
+| lu8_dual_place.tcl | its placement, as OpenROAD commands relative to the core origin |
+| lu8_dual.json | the same placement and the size of the tile |
+| lu8_block.v, lu8_block_place.tcl, lu8_block.json | the same for lu8 with one more row of the cells that lu8 does not use |
+
+The macro's module has the name of the dual-rail wrapper of the RTL (rtl/lu8_dual.v), so the
+netlist takes the wrapper's place in the testbench and in sign-off, and no module of the netlist
+shares a name with a module of the RTL.
 
 Bit i is placed in row i. Odd rows are flipped about their lower rail, so that neighbouring rows
 share a rail, and every row is packed from its left end with no gap, so the block needs no fill
 cell. The cell widths are read from the cell LEFs (`--lef`, lef/ by default).
 
-The extra row holds `dcvspg_fa_carry`, `dcvspg_fa_sum`, `dcvspg_mux2` and `dcvspg_xor2_x2`, so that
-the routed block uses every library cell and drive. It is a chain in which each output enters the
-next cell on a control input. Its other inputs come from the ports spare_a, spare_b, spare_ci and
-spare_s with their complements, and `dcvspg_xor2_x2` drives the ports spare_z and spare_z_n.
+The extra row of lu8_block holds `dcvspg_fa_carry`, `dcvspg_fa_sum`, `dcvspg_mux2` and
+`dcvspg_xor2_x2`, so that the routed block of the library's `routed` check uses every library
+cell and drive. It is a chain in which each output enters the next cell on a control input. Its
+other inputs come from the ports spare_a, spare_b, spare_ci and spare_s with their complements,
+and `dcvspg_xor2_x2` drives the ports spare_z and spare_z_n.
 
 Each netlist must keep the three family rules before it is written: a pass input is driven by a
 port or a restoring output, a rippling signal enters on control inputs, and no conducting path
@@ -71,19 +76,19 @@ written gives one line on stderr and exit status 2, and nothing is written.
 
 ## 4. Routing
 
-`make block` writes the netlist with the cell LEFs of build/cells, then places and routes the
-block with OpenROAD in build/block (flow/block/route.tcl, two threads) and merges the cell layouts
-into the routed GDS with KLayout (flow/block/merge.py). The core is the tile, with a margin of
-3.84 um at the sides and 3.36 um at the top and bottom for the supply ring and the pins. The run
-reads the kit's technology LEF and writes its own tracks from the core origin: Metal1 and Metal3
-on the 0.42 um row grid, and Metal2 and Metal4 on the 0.48 um site centres. The signal pins are
-placed on Metal3 and Metal4 at the block's edge. The cells' rails are joined by Metal1 followpins
-of their own width to a ring on Metal3 and Metal4, whose Metal4 sides are the VDD and VSS pins.
+`make block` places and routes lu8_dual and lu8_block with OpenROAD, each in its own run folder
+build/block/NAME (flow/block/route.tcl, two threads), and merges the cell layouts into the
+routed GDS with KLayout (flow/block/merge.py). The core is the tile, with a margin of 3.84 um at
+the sides and 3.36 um at the top and bottom for the supply ring and the pins. The run reads the
+kit's technology LEF and writes its own tracks from the core origin: Metal1 and Metal3 on the
+0.42 um row grid, and Metal2 and Metal4 on the 0.48 um site centres. The signal pins are placed
+on Metal3 and Metal4 at the block's edge. The cells' rails are joined by Metal1 followpins of
+their own width to a ring on Metal3 and Metal4, whose Metal4 sides are the VDD and VSS pins.
 Signals and supply are routed on Metal1 to Metal4, which leaves Metal5 and above to the level
 above. The target fails unless detailed routing ends with 0 violations in OpenROAD's own count,
-and it reports every pin access point that lies off a track. The figures of the run are written
-to build/block/figures.txt, and signoff's `routed` check runs DRC and LVS of the merged GDS on
-the kit's decks.
+and it reports every pin access point that lies off a track. Each run writes its figures to
+figures.txt and the block's abstract to NAME.lef in its folder. signoff/lu8.toml judges
+lu8_dual (section 6), and the `routed` check of the library runs DRC and LVS of lu8_block.
 
 The block routes because every cell pin can be left on Metal2 to a Via2 (*ebpass row template*,
 section 5). A pin on a Metal1 pad keeps a clear vertical Metal2 segment of at least 0.72 um above
@@ -100,43 +105,84 @@ route needs, every cell so drawn ended that route with 13 to 38 violations, and 
 
 ## 5. Figures
 
-The figures below come from `make block` in a `make test` run on the cells of this release,
-with the other jobs of that target beside it on 8 cores. The reference figures are those of
-*ebpass comparison with the kit*, section 3.
+The figures below come from `make block` on the cells of this release, with both blocks routed
+side by side on 8 cores.
 
-| Figure | lu8 | Reference, delay-driven | Reference, area-driven |
-|--------|-----|-------------------------|------------------------|
-| Tile size | 59.52 x 26.88 um (8 rows) | | |
-| Cell area | 1599.9 um2 | 2110.1 um2 | 1152.1 um2 |
-| Core area | 1599.9 um2 (rows fully abutted) | 4225.7 um2 | 1257.4 um2 |
-
-The routed block holds lu8 and the extra row. Its figures are listed below.
-
-| Figure | Value |
-|--------|-------|
-| Die | 67.20 x 36.96 um (2483.7 um2) |
-| Core | 59.52 x 30.24 um (1799.9 um2) |
-| Cells | 44, 1711.2 um2 |
-| Utilisation | 95.1 % |
-| Signal wire | 3804 um, 718 vias |
-| Detailed routing | 0 violations after 6 iterations, 0 access points off a track |
-| Run time of OpenROAD | 79.1 s wall, 1.8 core-minutes |
+| Figure | lu8_dual | lu8_block |
+|--------|----------|-----------|
+| Die | 67.20 x 33.60 um (2257.9 um2) | 67.20 x 36.96 um (2483.7 um2) |
+| Core | 59.52 x 26.88 um (1599.9 um2) | 59.52 x 30.24 um (1799.9 um2) |
+| Cells | 40, 1599.9 um2 | 44, 1711.2 um2 |
+| Utilisation | 100.0 % | 95.1 % |
+| Signal wire | 3603 um, 708 vias | 3804 um, 718 vias |
+| Detailed routing | 0 violations after 8 iterations | 0 violations after 6 iterations |
+| Access points off a track | 0 | 0 |
+| Run time of OpenROAD | 174.8 s wall, 4.2 core-minutes | 85.8 s wall, 1.8 core-minutes |
 
 A bit of lu8 holds 200.0 um2 of cells, against the 157 um2 a bit that the reference's least
 core area gives over eight bits. Three cells grew by one site for their pin exits
 (`dcvspg_xor2`, `dcvspg_mux2` and `dcvspg_fa_carry`) and `dpl_lu` by two, which took the tile
 from 1561.2 um2 to 1599.9 um2.
 
-## 6. Verification
+## 6. Sign-off
 
-`make sim-gates` runs the lu8 testbench (tb/lu8_tb.v) on lu8.v with the cells' Verilog models
-under Icarus, on every select code with 4096 fixed-seed vectors each (`+sampled`), and on the
-workload of 4096 vectors. Each run must end with BENCH PASS, and `make sim` runs it with the RTL
-runs. The fault entry `dpl_lu_s0_s1_model_lu8` swaps S0 and S1 in the `dpl_lu` model, and the
-same run must then report mismatches. signoff cannot run this testbench itself, because a command
-bench of a cell library must read a cell's SPICE netlist (the 'tool:' row
-`ebpass:spec:lu8_gate_level`).
+`signoff run signoff/lu8.toml` judges lu8_dual as a block on a variant platform of the kit. The
+platform is the kit's technology LEF with the cell LEFs and `ebpass_site`, the cell layouts of
+build/cells and the hand CDL of each cell. Each corner reads the kit's Liberty and the project's
+(`extra_lib`), and gate-level runs take the cells' Verilog models (`[sim] models`). The design
+(designs/lu8.json) is rtl/lu8.v under the wrapper rtl/lu8_dual.v, the testbench is tb/lu8_tb.v
+with the define `LU8_DUAL` and its three runs, and the SDC is the reference's
+(flow/reference/lu8.sdc) at the reference's delay-driven period of 2.05 ns. The limits of the
+clock and the ports (signoff/lu8.limits.toml) are those of the reference, so both designs are
+measured under the constraints of *ebpass comparison with the kit*, section 1. `make test` runs
+the configuration after `make block`.
 
-The family rules are checked on lu8.v and on the netlist that OpenROAD writes from the routed
-block (build/block/lu8_block.v) by tests/test_macro.py, together with a planted netlist that
-breaks each rule.
+The run of this release ended with `SIGNOFF OPEN`. The checks that passed are listed below.
+
+| Check | Result |
+|-------|--------|
+| design, bench | the three runs end with BENCH PASS on the RTL |
+| gatesim | every run passes on the generated and on the routed netlist, from three random starts and from all ones, with every adder vector |
+| coverage | 100 % of lines and branches, the unknown arms of the wrapper left out (below) |
+| mutants | 30 of 30 caught, and 5 of 5 in control logic |
+| size, equiv, rtl | 40 cells; the routed netlist is proved equal to the generated one and to the RTL on all 18 outputs |
+| placement, grid, routing | every cell placed, both supplies in one piece, 0 router violations, no open or short |
+| drc, lvs | the kit's DRC deck finds nothing, and every pin of every cell is on the net of the database |
+| power, ir | activity of 100 % of the pins, 0.253 mW on the workload run, 0.08 % drop |
+| sdc, constrained, exceptions | the reference's constraints, every output timed, no exception |
+| faults | both entries below are caught |
+
+The checks below stay open, each as a row of signoff/pending with its reason.
+
+| Check | What fails | Reason |
+|-------|------------|--------|
+| slack | setup at both corners, 5 of 18 outputs at typical and 12 at slow | the ripple adder, section 7 |
+| electrical | the Z of every b xor sub stage drives 18.5 to 21.4 fF against 16 fF | `dcvspg_xor2` at drive 1 feeds both full-adder cells |
+| electrical | no buffer at any port | the specification's buffer and inverter cells are not drawn yet |
+| structure | the 21 complement inputs read as unread | the Liberty has arcs from the true rail of each pair only |
+| antenna | no check | the cell LEFs give no antenna areas |
+| corners | no fast corner | the cells are not characterised there |
+| crossings | the check stops | 'tool:' row, see below |
+| goals | 200.0 um2 a bit against 157 um2 | finding R21 |
+
+Coverage leaves out the four lines of rtl/lu8_dual.v that give unknown outputs while a pair has
+equal rails. They are the don't-care set that the equivalence proof reads, and the testbench runs
+under Verilator, which has two states and cannot show an unknown value. The exclusion takes the
+whole line, so the covered arm of each line is left out with it (8 of 15 points).
+
+The crossings check stops with "no clock of the SDC reaches a register" on any design without a
+register. tests/cases/crossings holds the smallest configuration that shows it (one inverter on
+the virtual clock), and tests/test_signoff_cases.py runs it. In its place tests/test_macro.py
+checks that the routed netlist holds only ebpass cells and that none has a register in the
+project's Liberty.
+
+The fault entries of the configuration are listed below. Each is planted in a copy of the project.
+
+| Fault | Patch | Caught by |
+|-------|-------|-----------|
+| `dpl_lu_s0_s1_model_lu8` | S0 and S1 traded in the `dpl_lu` model | gatesim, run `+test=logic` |
+| `fa_carry_x2_model_ci_n` | the `dcvspg_fa_carry_x2` model takes the majority of A, B and CI_N | gatesim, run `+test=adder` |
+
+The family rules are checked on the generated netlists and on the netlists that OpenROAD writes
+from both routed blocks by tests/test_macro.py, together with a planted netlist that breaks each
+rule.
