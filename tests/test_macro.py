@@ -12,6 +12,7 @@ from ebpass.compare import area
 from ebpass.compare import netlist as reader
 from ebpass.macro import family, tiler
 from ebpass.macro import netlist as macro
+from ebpass.views import pingrid
 
 ROOT    = Path(__file__).parents[1]
 CASES   = Path(__file__).parent / "cases" / "macro"
@@ -123,6 +124,28 @@ def test_routed_block_netlist_keeps_the_rules():
     routed = reader.read(ROUTED)
     assert {item.cell for item in routed.instances} == set(LIBRARY)
     assert family.check(routed) == []
+
+
+BLOCK_LEF = ROOT / "build" / "block" / "lu8_dual" / "lu8_dual.lef"
+
+
+# One top name and one set of ports in RTL, generated netlist, routed netlist and block LEF
+def test_macro_views_share_top_and_ports():
+    for path in (MACRO, BLOCK_LEF):
+        if not path.is_file():
+            pytest.fail(f"no {path.name} at {path}, run make block first")
+    design = json.loads((ROOT / "designs" / "lu8.json").read_text())
+    generated = macro.lu8("ripple", 8)
+    routed = reader.read(MACRO)
+    (abstract,) = pingrid.read(BLOCK_LEF)
+    assert design["top"] == generated.name == routed.top == abstract.name == "lu8_dual"
+    ports = set(generated.ports())
+    assert set(routed.inputs) | set(routed.outputs) == ports
+    assert set(abstract.pins) - {"VDD", "VSS"} == ports
+    for port in generated.inputs:
+        assert abstract.pins[port].direction == "INPUT"
+    for port in generated.outputs:
+        assert abstract.pins[port].direction == "OUTPUT"
 
 
 def test_routed_macro_netlist_keeps_the_rules():

@@ -21,8 +21,8 @@ The function of the slice is given in the table below.
 | 0 | 11 | 0 | carry out of the adder |
 
 The slice holds no register, so every input is timed to every output against a virtual clock.
-Both designs are measured under the constraints below (flow/reference/lu8.sdc), and the macro
-will be measured under the same ones.
+Both designs are measured under the constraints below (flow/reference/lu8.sdc), in
+signoff/lu8_ref.toml for the reference and signoff/lu8.toml for the macro.
 
 | Constraint | Value |
 |------------|-------|
