@@ -12,19 +12,23 @@ from pathlib import Path
 import pytest
 
 from ebpass.char.plan import corner
-from ebpass.compare import energy_spice, retime, second
+from ebpass.compare import energy_spice, retime, second, sta
+from ebpass.compare.netlist import parse as parse_netlist
 from ebpass.compare.spice import (RATIO_HIGH, RATIO_LOW, Bench, Comparison, SpiceError, apply,
-                                  design, evaluate, kit_cdl, kit_liberty, net_caps,
-                                  parse_function, read_cdl, read_spef, within)
+                                  complements, design, evaluate, kit_cdl, kit_liberty,
+                                  liberty_cells, net_caps, paired, parse_function, read_cdl,
+                                  read_spef, waves, within)
 from ebpass.views.liberty import interpolate, read, table, templates_of
 
-ROOT     = Path(__file__).parents[1]
-CASES    = ROOT / "tests" / "cases" / "reference_spice"
-TYPICAL  = "typ_1p20V_25C"
-DRIVER   = "sg13g2_buf_4"
-LOAD     = 0.005        # pF on every output
-HAND     = 0.10         # ngspice against a hand calculation, either way
-WORKLOAD = 20           # vectors checked against the testbench
+ROOT      = Path(__file__).parents[1]
+CASES     = ROOT / "tests" / "cases" / "reference_spice"
+DUAL      = ROOT / "tests" / "cases" / "macro_spice"
+SCHEMATIC = str(ROOT / "cells" / "{cell}" / "{cell}.cdl")
+TYPICAL   = "typ_1p20V_25C"
+DRIVER    = "sg13g2_buf_4"
+LOAD      = 0.005        # pF on every output
+HAND      = 0.10         # ngspice against a hand calculation, either way
+WORKLOAD  = 20           # vectors checked against the testbench
 
 
 def typical():
@@ -397,6 +401,197 @@ def test_inverter_energy_by_opensta_is_c_v_squared(inverter):
     assert reference["total_j"] == pytest.approx(inverter_hand(), rel=HAND)
 
 # ------------------------------------------------------------------------------
+# Dual rails
+# ------------------------------------------------------------------------------
+
+
+def own_liberty():
+    return ROOT / "lib" / "ebpass_typ_1p20V_25C.lib"
+
+
+def pair_path(start="b", start_edge="rise", end_edge="fall", **changes):
+    """The pair block's path from b through u1 and u2 to y, a and s held high; a start on
+    b_n runs along the same nets."""
+    middle = end_edge
+    body = {"corner": TYPICAL, "liberty": [str(liberty()), str(own_liberty())],
+            "netlist": str(DUAL / "pair.v"), "spef": str(DUAL / "pair.spef"), "start": start,
+            "end": "y", "start_edge": start_edge, "end_edge": end_edge, "arrival_ns": 0.2,
+            "driver": DRIVER, "driver_pin": "X", "load_pf": LOAD,
+            "points": [{"pin": start, "net": start, "edge": start_edge, "arrival_ns": 0.0},
+                       {"pin": f"u1/{start.upper()}", "net": start, "edge": start_edge,
+                        "arrival_ns": 0.0},
+                       {"pin": "u1/Z", "net": "x", "edge": middle, "arrival_ns": 0.1},
+                       {"pin": "u2/B", "net": "x", "edge": middle, "arrival_ns": 0.1},
+                       {"pin": "u2/Z", "net": "y", "edge": end_edge, "arrival_ns": 0.2}]}
+    body.update(changes)
+    return body
+
+
+def pair_bench(tmp_path, **changes):
+    path = retime.read_path(write_path(tmp_path, pair_path(**changes), "pair.json"))
+    return path, retime.bench_of(path, cells=SCHEMATIC)
+
+
+def sources(deck):
+    """PWL points of every input source of a deck, by port node."""
+    found = {}
+    for node, points in re.findall(r"^vsource_(\S+) \S+ 0 pwl\(([^)]*)\)$", deck, re.M):
+        values = [float(value) for value in points.split()]
+        found[node] = list(zip(values[::2], values[1::2]))
+    return found
+
+
+PAIR_NETLIST = (DUAL / "pair.v").read_text()
+
+
+def test_ports_pair_by_name_and_pins():
+    assert design(DUAL / "pair.v", [liberty(), own_liberty()]).pairs == \
+        {"a": "a_n", "b": "b_n", "s": "s_n"}
+    assert design(CASES / "chain.v", liberty()).pairs == {}
+
+
+@pytest.mark.parametrize("old, new", [
+    (".A_N(a_n),\n    .B(b)", ".A_N(b_n),\n    .B(b)"),
+    (".B(b),\n    .B_N(b_n)", ".B(b_n),\n    .B_N(b)"),
+    (".S_N(s_n)", ".S_N(a_n)"),
+])
+def test_complement_off_its_true_pin_fails(old, new):
+    assert old in PAIR_NETLIST
+    with pytest.raises(SpiceError, match="complement"):
+        complements(parse_netlist(PAIR_NETLIST.replace(old, new, 1)))
+
+
+def test_paired_sets_the_other_rail():
+    pairs = {"a": "a_n", "b": "b_n"}
+    assert paired({"a": 1, "b_n": 1}, pairs) == {"a": 1, "a_n": 0, "b_n": 1, "b": 0}
+    assert paired({"a": 0b1010}, pairs, 0b1111) == {"a": 0b1010, "a_n": 0b0101}
+    assert paired({"a": 1, "a_n": 0}, pairs) == {"a": 1, "a_n": 0}
+
+
+@pytest.mark.parametrize("bits, mask", [({"a": 1, "a_n": 1}, 1), ({"a": 0, "a_n": 0}, 1),
+                                        ({"a": 0b10, "a_n": 0b11}, 0b11)])
+def test_pair_at_one_level_fails(bits, mask):
+    with pytest.raises(SpiceError, match="not complementary"):
+        paired(bits, {"a": "a_n"}, mask)
+
+
+def test_held_port_stays_at_its_rail():
+    points = waves([(0.0, {"a": 1, "b": 0}), (1e-9, {"b": 1})], ["a", "b"], 1.2)
+    assert points["a"] == [(0.0, 1.2)]
+    assert [level for _, level in points["b"]] == [0.0, 0.0, 1.2]
+
+
+def test_sensitising_decides_the_true_rails(tmp_path):
+    path, bench = pair_bench(tmp_path)
+    vectors, tried = retime.sensitising(bench.design, path, 3)
+    assert vectors == [{"a": 1, "s": 1}] and tried == 4
+
+
+def test_complement_sources_carry_the_inverted_wave(tmp_path):
+    path, bench = pair_bench(tmp_path)
+    deck, _ = retime.delay_deck(bench, path, {"a": 1, "s": 1}, "pair")
+    waves_ = sources(deck)
+    assert sorted(waves_) == ["a", "a_n", "b", "b_n", "s", "s_n"]
+    assert len(re.findall(r"^xdrive_\S+ .* sg13g2_buf_4$", deck, re.M)) == 6
+    vdd = typical().vdd
+    for true in ("a", "b", "s"):
+        times = [time for time, _ in waves_[true]]
+        assert times == [time for time, _ in waves_[true + "_n"]]
+        assert [vdd - level for _, level in waves_[true]] == \
+            pytest.approx([level for _, level in waves_[true + "_n"]])
+    assert [level for _, level in waves_["b"]] == [0.0, 0.0, vdd]
+    assert waves_["a"] == [(0.0, vdd)] and waves_["s"] == [(0.0, vdd)]
+
+
+def test_complement_start_switches_both_rails(tmp_path):
+    # b_n rising is b falling: the same stimulus as a start on b, timed from b_n
+    path, bench = pair_bench(tmp_path, start="b_n", end_edge="rise")
+    vectors, _ = retime.sensitising(bench.design, path, 3)
+    assert vectors == [{"a": 1, "s": 1}]
+    deck, _ = retime.delay_deck(bench, path, vectors[0], "pair")
+    falling, _ = retime.delay_deck(bench, replace(path, start="b", start_edge="fall"),
+                                   vectors[0], "pair")
+    assert [line for line in deck.splitlines() if not line.startswith("meas tran delay")] == \
+        [line for line in falling.splitlines() if not line.startswith("meas tran delay")]
+    assert "trig v(b_n) val=0.6 rise=1 targ v(y) val=0.6 rise=last" in deck
+
+
+def test_complement_start_by_ngspice(tmp_path):
+    path, bench = pair_bench(tmp_path, start="b_n", end_edge="rise")
+    record = retime.retime(path, tmp_path / "runs", 3, bench)
+    assert record["vectors"] == [{"side": {"a": "1", "s": "1"}, "delay_ns": record["spice"]}]
+    assert 0.01 < record["spice"] < 0.5
+
+
+def test_path_file_with_several_liberty_files(tmp_path):
+    path, _ = pair_bench(tmp_path)
+    assert path.liberty == (liberty(), own_liberty())
+
+
+@pytest.mark.parametrize("value", [[], "", [""], [1], {"typ": "x"}, 3])
+def test_garbled_liberty_field_fails(tmp_path, value):
+    with pytest.raises(SpiceError, match="liberty"):
+        retime.read_path(write_path(tmp_path, pair_path(liberty=value)))
+
+
+def test_missing_second_liberty_fails(tmp_path):
+    body = pair_path(liberty=[str(liberty()), str(tmp_path / "absent.lib")])
+    with pytest.raises(SpiceError, match="no liberty"):
+        retime.read_path(write_path(tmp_path, body))
+
+
+@pytest.mark.parametrize("key", sorted(retime.FIELDS))
+def test_path_file_without_a_field_fails(tmp_path, key):
+    body = pair_path()
+    del body[key]
+    with pytest.raises(SpiceError, match=f"no {key}"):
+        retime.read_path(write_path(tmp_path, body))
+
+
+@pytest.mark.parametrize("key, value", [("start", 7), ("arrival_ns", "2.2"), ("arrival_ns", True),
+                                        ("arrival_ns", 0), ("points", {}), ("start_edge", "up")])
+def test_path_file_with_a_garbled_field_fails(tmp_path, key, value):
+    body = pair_path()
+    body[key] = value
+    with pytest.raises(SpiceError):
+        retime.read_path(write_path(tmp_path, body))
+
+
+def test_start_off_the_block_fails(tmp_path):
+    path = retime.read_path(write_path(tmp_path, pair_path(start="c_n")))
+    with pytest.raises(SpiceError, match="not an input"):
+        retime.bench_of(path, cells=SCHEMATIC)
+
+
+def test_missing_cell_netlist_fails(tmp_path):
+    path = retime.read_path(write_path(tmp_path, pair_path()))
+    bench = retime.bench_of(path, cells=str(tmp_path / "{cell}.spice"))
+    with pytest.raises(SpiceError, match="no netlist of cell dcvspg_mux2"):
+        retime.simulate(bench, path, {"a": 1, "s": 1}, tmp_path)
+
+
+def test_cell_in_two_liberty_files_fails():
+    with pytest.raises(SpiceError, match="defined twice"):
+        liberty_cells([own_liberty(), own_liberty()], {"dcvspg_xor2"})
+
+
+def test_own_sta_run_gives_a_path_file(tmp_path):
+    out = tmp_path / "worst.json"
+    assert sta.main(["--netlist", str(DUAL / "pair.v"), "--spef", str(DUAL / "pair.spef"),
+                     "--corner", TYPICAL, "--extra-liberty", str(own_liberty()),
+                     "--run", str(tmp_path / "sta"), "--out", str(out)]) == 0
+    path = retime.read_path(out)
+    assert path.liberty == (liberty(), own_liberty())
+    assert path.start in ("a", "b", "s") and path.end in ("y", "y_n")
+
+
+def test_own_sta_run_without_the_cells_liberty_fails(tmp_path, capsys):
+    assert sta.main(["--netlist", str(DUAL / "pair.v"), "--spef", str(DUAL / "pair.spef"),
+                     "--corner", TYPICAL, "--extra-liberty", str(tmp_path / "absent.lib"),
+                     "--run", str(tmp_path / "sta"), "--out", str(tmp_path / "worst.json")]) == 2
+    assert "no Liberty" in capsys.readouterr().err
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
@@ -408,3 +603,12 @@ def test_command_line_without_path_file_fails(tmp_path, capsys):
     assert code == 2
     assert "cannot read the path file" in capsys.readouterr().err
     assert not (tmp_path / "out.json").exists()
+
+
+@pytest.mark.parametrize("option", [["--vectors", "-1"], ["--sensitising", "0"],
+                                    ["--cells", "cells/dcvspg_xor2.spice"]])
+def test_command_line_past_a_limit_fails(tmp_path, option):
+    with pytest.raises(SystemExit) as stop:
+        second.main(["--run", str(tmp_path / "run"), "--path", str(tmp_path / "path.json"),
+                     "--out", str(tmp_path / "out.json"), *option])
+    assert stop.value.code == 2

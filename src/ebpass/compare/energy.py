@@ -182,7 +182,7 @@ def parse_power(text):
 def power(netlist_path, spef_path, liberty, vcd, folder, scope=SCOPE):
     netlist_path = existing(netlist_path, "netlist", EnergyError)
     spef_path = existing(spef_path, "SPEF", EnergyError)
-    liberty = existing(liberty, "Liberty", EnergyError)
+    liberty = tuple(existing(path, "Liberty", EnergyError) for path in sta.libraries(liberty))
     vcd = existing(vcd, "VCD", EnergyError)
     try:
         top = verilog.read(netlist_path).top

@@ -12,7 +12,8 @@ from ebpass.char.plan import PlanError
 from ebpass.char.plan import corner as plan_corner
 from ebpass.compare.spice import (RAMP, SLEW_SPAN, Bench, Comparison, SpiceError, deck_text,
                                   design, echo_lines, evaluate, kit_cdl, measures_control,
-                                  net_caps, number, run_ngspice, waves)
+                                  net_caps, number, paired, run_ngspice, true_rail, true_rails,
+                                  waves)
 
 SENSITISING = 3         # vectors simulated per path
 SAMPLES     = 4096      # random candidates after the structured ones
@@ -28,7 +29,7 @@ MAX_STEP    = 1e-11
 MARGIN      = 1e-11     # s simulated past the last measure, which fails at the very end
 LEVEL       = 0.1       # of VDD, the most an end level may miss its rail by
 EDGES       = ("rise", "fall")
-FIELDS      = {"corner": str, "liberty": str, "netlist": str, "spef": str, "start": str,
+FIELDS      = {"corner": str, "liberty": (str, list), "netlist": str, "spef": str, "start": str,
                "end": str, "start_edge": str, "end_edge": str, "arrival_ns": (int, float),
                "driver": str, "driver_pin": str, "load_pf": (int, float), "points": list}
 BUS         = re.compile(r"^(.*)\[(\d+)\]$")
@@ -45,7 +46,7 @@ class Point:
 @dataclass(frozen=True)
 class WorstPath:
     corner:     str
-    liberty:    Path
+    liberty:    tuple       # of Paths, the kit's first
     netlist:    Path
     spef:       Path
     start:      str
@@ -78,6 +79,9 @@ def read_path(path):
             raise SpiceError(f"{path} has no {key}")
         if not isinstance(data[key], kind) or isinstance(data[key], bool):
             raise SpiceError(f"{path}: {key} has the wrong type")
+    libraries = [data["liberty"]] if isinstance(data["liberty"], str) else data["liberty"]
+    if not libraries or not all(isinstance(entry, str) and entry for entry in libraries):
+        raise SpiceError(f"{path}: liberty must be a path or a list of paths")
     for key in ("start_edge", "end_edge"):
         if data[key] not in EDGES:
             raise SpiceError(f"{path}: {key} is {data[key]!r}, not rise or fall")
@@ -96,16 +100,19 @@ def read_path(path):
         points.append(point)
     if not points:
         raise SpiceError(f"{path} lists no point")
-    for key in ("liberty", "netlist", "spef"):
-        if not Path(data[key]).is_file():
-            raise SpiceError(f"{path}: no {key} at {data[key]}")
-    return WorstPath(data["corner"], Path(data["liberty"]), Path(data["netlist"]),
+    for key, entry in [*(("liberty", entry) for entry in libraries),
+                       ("netlist", data["netlist"]), ("spef", data["spef"])]:
+        if not Path(entry).is_file():
+            raise SpiceError(f"{path}: no {key} at {entry}")
+    return WorstPath(data["corner"], tuple(map(Path, libraries)), Path(data["netlist"]),
                      Path(data["spef"]), data["start"], data["end"], data["start_edge"],
                      data["end_edge"], float(data["arrival_ns"]), data["driver"],
                      data["driver_pin"], float(data["load_pf"]), tuple(points))
 
 
-def bench_of(path, target=None):
+def bench_of(path, target=None, cells=None):
+    """The path's block at its corner; cells names the cell netlists by {cell} when they
+    are not the kit's."""
     try:
         corner = plan_corner(path.corner)
     except PlanError as error:
@@ -121,7 +128,7 @@ def bench_of(path, target=None):
     if unknown:
         raise SpiceError(f"path nets {', '.join(unknown[:5])} are not in {netlist.top}")
     return Bench(target, net_caps(target, path.spef), corner, kit_cdl(), path.driver,
-                 path.driver_pin, path.load_pf)
+                 path.driver_pin, path.load_pf, cells)
 
 
 # ------------------------------------------------------------------------------
@@ -203,11 +210,14 @@ def blocks(inputs, start, batch=BATCH):
 
 
 def sensitised(target, path, width, inputs):
-    """Bits of the vectors that make every path net and the end follow the path's edges."""
+    """Bits of the vectors that make every path net and the end follow the path's edges;
+    inputs hold the true rails, and each complement rail follows its true rail."""
     mask = (1 << width) - 1
     rising = path.start_edge == "rise"
-    before = evaluate(target, {**inputs, path.start: 0 if rising else mask}, mask)
-    after = evaluate(target, {**inputs, path.start: mask if rising else 0}, mask)
+    before = evaluate(target, paired({**inputs, path.start: 0 if rising else mask},
+                                     target.pairs, mask), mask)
+    after = evaluate(target, paired({**inputs, path.start: mask if rising else 0},
+                                    target.pairs, mask), mask)
     passing = mask
     checks = [(point.net, point.edge) for point in path.points]
     checks += [(path.start, path.start_edge), (path.end, path.end_edge)]
@@ -220,9 +230,11 @@ def sensitised(target, path, width, inputs):
 
 
 def sensitising(target, path, count=SENSITISING):
-    """The first count distinct candidates that sensitise the path, and how many were tried."""
+    """The first count distinct candidates that sensitise the path, and how many were tried.
+    Candidates are decided on the true rails, the start's pair left out."""
     found, seen, tried = [], set(), 0
-    for width, inputs, decode in blocks(target.netlist.inputs, path.start):
+    ports = true_rails(target.netlist.inputs, target.pairs)
+    for width, inputs, decode in blocks(ports, true_rail(path.start, target.pairs)):
         passing = sensitised(target, path, width, inputs)
         tried += width
         while passing and len(found) < count:
@@ -250,8 +262,9 @@ def delay_deck(bench, path, vector, title):
     rising = path.start_edge == "rise"
     switch = LEAD
     end = switch + RAMP / SLEW_SPAN + max(SETTLE, SETTLE_PATH * path.arrival_ns * 1e-9)
-    first = {**vector, path.start: 0 if rising else 1}
-    events = [(0.0, first), (switch, {path.start: 1 if rising else 0})]
+    pairs = bench.design.pairs
+    first = paired({**vector, path.start: 0 if rising else 1}, pairs)
+    events = [(0.0, first), (switch, paired({path.start: 1 if rising else 0}, pairs))]
     points = waves(events, bench.design.netlist.inputs, vdd)
     start, finish = bench.node(path.start), bench.node(path.end)
     half = number(vdd / 2)

@@ -15,7 +15,7 @@ from ebpass.char.deck import OPTIONS, models_path, number
 from ebpass.char.run import CharError, ngspice_environment
 from ebpass.compare.netlist import NetlistError
 from ebpass.compare.netlist import read as read_netlist
-from ebpass.compare.sta import StaError, liberty_path
+from ebpass.compare.sta import StaError, libraries, liberty_path
 
 RATIO_LOW   = 0.7       # ngspice over OpenSTA
 RATIO_HIGH  = 1.4
@@ -211,13 +211,22 @@ def _library(path):
         raise SpiceError(f"cannot read Liberty {path}: {error}") from None
 
 
-def liberty_cells(path, names):
-    library = _library(str(Path(path).resolve()))
-    found = {group.name: group for group in library.all("cell")}
+def liberty_cells(paths, names):
+    """Cells of one Liberty or of several, which must not define a cell twice."""
+    paths = tuple(map(Path, libraries(paths)))
+    if not paths:
+        raise SpiceError("no Liberty given")
+    listed = ", ".join(map(str, paths))
+    found = {}
+    for path in paths:
+        for group in _library(str(path.resolve())).all("cell"):
+            if group.name in found:
+                raise SpiceError(f"cell {group.name} is defined twice in {listed}")
+            found[group.name] = group
     cells = {}
     for name in sorted(names):
         if name not in found:
-            raise SpiceError(f"cell {name} is not in {path}")
+            raise SpiceError(f"cell {name} is not in {listed}")
         inputs, outputs = [], {}
         for pin in found[name].all("pin"):
             direction = pin.attributes.get("direction")
@@ -247,6 +256,7 @@ class Design:
     netlist: object
     cells:   dict
     order:   list = field(default_factory=list)
+    pairs:   dict = field(default_factory=dict)     # true input port: complement port
 
     @property
     def top(self):
@@ -267,6 +277,7 @@ def design(netlist_path, liberty_path):
     cells = liberty_cells(liberty_path, {instance.cell for instance in netlist.instances})
     result = Design(netlist, cells)
     result.order = _order(result)
+    result.pairs = complements(netlist)
     return result
 
 
@@ -334,6 +345,63 @@ def _order(design):
         if port not in driver:
             raise SpiceError(f"output {port} has no driver")
     return order
+
+
+# ------------------------------------------------------------------------------
+# Dual-rail ports
+# ------------------------------------------------------------------------------
+
+COMPLEMENT = re.compile(r"^(.*)_n(\[\d+\])?$")
+
+
+def complements(netlist):
+    """Complement port of every true input port that has one (a_n[3] of a[3], ci_n of ci).
+    Each rail of a pair must reach the cells only as the P and P_N pins of one input."""
+    inputs = set(netlist.inputs)
+    pairs = {}
+    for port in netlist.inputs:
+        match = COMPLEMENT.match(port)
+        if match and match.group(1) + (match.group(2) or "") in inputs:
+            pairs[match.group(1) + (match.group(2) or "")] = port
+    trues = {complement: true for true, complement in pairs.items()}
+    for instance in netlist.instances:
+        for pin, net in instance.pins.items():
+            if net in trues:
+                partner = instance.pins.get(pin.removesuffix("_N"))
+                if not pin.endswith("_N") or partner != trues[net]:
+                    raise SpiceError(f"{instance.name}/{pin} takes the complement port {net} "
+                                     f"without {trues[net]} on its true pin")
+            elif net in pairs and instance.pins.get(pin + "_N") != pairs[net]:
+                raise SpiceError(f"{instance.name}/{pin} takes {net} without its complement "
+                                 f"{pairs[net]} on {pin}_N")
+    return pairs
+
+
+def paired(bits, pairs, mask=1):
+    """Input bits with the other rail of every pair set: a port given alone sets its
+    partner to its complement, and a pair given whole must be complementary."""
+    result = dict(bits)
+    for true, complement in pairs.items():
+        if true in bits and complement in bits:
+            if bits[true] ^ bits[complement] != mask:
+                raise SpiceError(f"{true} and {complement} are not complementary")
+        elif true in bits:
+            result[complement] = bits[true] ^ mask
+        elif complement in bits:
+            result[true] = bits[complement] ^ mask
+    return result
+
+
+def true_rails(ports, pairs):
+    """The ports without the complement rails, which follow their true rails."""
+    complement = set(pairs.values())
+    return [port for port in ports if port not in complement]
+
+
+def true_rail(port, pairs):
+    """The true rail of a port's pair, or the port itself."""
+    trues = {complement: true for true, complement in pairs.items()}
+    return trues.get(port, port)
 
 
 def evaluate(design, inputs, mask=1):
@@ -513,6 +581,17 @@ def _device(line, cell):
     return " ".join(words)
 
 
+def cell_subcircuits(pattern, names):
+    """Subcircuit of every named cell from its own netlist, pattern.format(cell=name)."""
+    subcircuits = {}
+    for name in sorted(names):
+        path = Path(pattern.format(cell=name))
+        if not path.is_file():
+            raise SpiceError(f"no netlist of cell {name} at {path}")
+        subcircuits.update(read_cdl(path, {name}))
+    return subcircuits
+
+
 def subcircuit_text(subcircuits):
     lines = []
     for subcircuit in subcircuits.values():
@@ -553,6 +632,7 @@ class Bench:
     driver:     str   = "sg13g2_buf_4"
     driver_pin: str   = "X"
     load_pf:    float = 0.005
+    cells:      str   = None     # own cell netlists by {cell}, else the kit CDL's
     nodes:      dict  = field(default_factory=dict)
 
     def __post_init__(self):
@@ -599,12 +679,11 @@ def waves(events, ports, vdd, ramp=RAMP):
             if port not in bits and index == 0:
                 raise SpiceError(f"first event sets no level on {port}")
             bit = bits.get(port, levels.get(port))
-            level = vdd * bit
             if index == 0:
-                points[port].append((0.0, level))
-            elif level != levels[port]:
-                points[port] += [(time, levels[port]), (time + full, level)]
-            levels[port] = level
+                points[port].append((0.0, vdd * bit))
+            elif bit != levels[port]:
+                points[port] += [(time, vdd * levels[port]), (time + full, vdd * bit)]
+            levels[port] = bit
     return points
 
 
@@ -629,8 +708,10 @@ def deck_text(bench, liberty_path, points, control, title, options=OPTIONS):
     design = bench.design
     netlist = design.netlist
     pin, inverts = driver_sense(bench, liberty_path)
-    cells = {instance.cell for instance in netlist.instances} | {bench.driver}
-    subcircuits = read_cdl(bench.cdl, cells)
+    cells = {instance.cell for instance in netlist.instances}
+    subcircuits = read_cdl(bench.cdl, {bench.driver} | (set() if bench.cells else cells))
+    if bench.cells:
+        subcircuits.update(cell_subcircuits(bench.cells, cells - {bench.driver}))
     lines = [f"* {title}",
              f".lib {models_path()} {corner.models}",
              f".temp {number(corner.temp)}",

@@ -2,10 +2,13 @@
 # sta.py  Port-to-port delays of a routed block by OpenSTA
 # ------------------------------------------------------------------------------
 
+import argparse
+import json
 import os
 import re
 import shutil
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -88,12 +91,17 @@ def existing(path, what, error=StaError):
 # Script
 # ------------------------------------------------------------------------------
 
+def libraries(liberty):
+    """One Liberty path or a sequence of them, as a tuple."""
+    return (liberty,) if isinstance(liberty, (str, Path)) else tuple(liberty)
+
+
 def preamble(netlist, spef, liberty, top, folder):
     """The routed design with its parasitics and the reference's port drive and load,
     without derates or uncertainty. The clock period only sets slack."""
+    reads = "".join(f"read_liberty {{{path}}}\n" for path in libraries(liberty))
     return f"""\
-read_liberty {{{liberty}}}
-read_verilog {{{netlist}}}
+{reads}read_verilog {{{netlist}}}
 link_design {top}
 read_spef {{{spef}}}
 report_parasitic_annotation > {{{Path(folder) / "annotation.rpt"}}}
@@ -283,11 +291,13 @@ def parse_path(text):
 # Run
 # ------------------------------------------------------------------------------
 
-def time_corner(netlist_path, spef_path, corner, folder, liberty=None):
-    """Delay matrix and worst path of a routed netlist at one corner, one sta process."""
+def time_corner(netlist_path, spef_path, corner, folder, liberty=None, extra=()):
+    """Delay matrix and worst path of a routed netlist at one corner, one sta process;
+    extra Liberty files are read after the kit's, for blocks of other cells."""
     netlist_path = existing(netlist_path, "netlist")
     spef_path = existing(spef_path, "SPEF")
     liberty = existing(liberty, "Liberty") if liberty else liberty_path(corner)
+    extra = tuple(existing(path, "Liberty") for path in extra)
     try:
         design = verilog.read(netlist_path)
     except verilog.NetlistError as error:
@@ -298,7 +308,7 @@ def time_corner(netlist_path, spef_path, corner, folder, liberty=None):
     for stale in ("annotation.rpt", "pairs.txt", "worst.rpt"):
         (folder / stale).unlink(missing_ok=True)
     tcl = folder / "timing.tcl"
-    tcl.write_text(script(netlist_path, spef_path, liberty, design.top, folder))
+    tcl.write_text(script(netlist_path, spef_path, (liberty, *extra), design.top, folder))
     run_tool(["sta", "-no_splash", "-threads", "1", "-exit", tcl.name], folder, "sta")
 
     reports = {}
@@ -324,11 +334,43 @@ def time_corner(netlist_path, spef_path, corner, folder, liberty=None):
     if abs(arrival - worst.arrival_ns) > 10 ** -DIGITS:
         raise StaError(f"the worst path ({arrival} ns) is not the latest pair "
                        f"({worst.arrival_ns} ns)")
-    path = {"corner": corner, "liberty": str(liberty), "netlist": str(netlist_path),
-            "spef": str(spef_path), "start": start, "end": end,
+    listed = [str(path) for path in (liberty, *extra)]
+    path = {"corner": corner, "liberty": listed if extra else listed[0],
+            "netlist": str(netlist_path), "spef": str(spef_path), "start": start, "end": end,
             "start_edge": points[0]["edge"], "end_edge": points[-1]["edge"],
             "arrival_ns": arrival, "driver": DRIVER, "driver_pin": DRIVER_PIN,
             "load_pf": LOAD_PF, "points": points}
     return Timing(corner=corner, liberty=liberty, netlist=netlist_path, spef=spef_path,
                   matrix=matrix(arrivals), worst=worst, path=path,
                   folder=folder)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m ebpass.compare.sta",
+                                     description="worst path of a routed block at one corner "
+                                                 "by OpenSTA, as a path file")
+    parser.add_argument("--netlist", required=True, help="routed Verilog netlist")
+    parser.add_argument("--spef", required=True, help="parasitics of the corner")
+    parser.add_argument("--corner", required=True, choices=CORNERS)
+    parser.add_argument("--extra-liberty", action="append", default=[],
+                        help="Liberty read after the kit's, once per file")
+    parser.add_argument("--run", required=True, help="run folder for the script and reports")
+    parser.add_argument("--out", required=True, help="worst path JSON")
+    arguments = parser.parse_args(argv)
+    try:
+        timing = time_corner(arguments.netlist, arguments.spef, arguments.corner,
+                             arguments.run, extra=arguments.extra_liberty)
+    except StaError as error:
+        print(f"sta: {error}", file=sys.stderr)
+        return 2
+    out = Path(arguments.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(timing.path, indent=2) + "\n")
+    worst = timing.worst
+    print(f"corner {timing.corner}: {worst.start} {worst.start_edge} to {worst.end} "
+          f"{worst.end_edge}, {worst.arrival_ns:.4f} ns")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
