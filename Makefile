@@ -16,6 +16,9 @@ LIBS     = $(CORNERS:%=lib/ebpass_%.lib)
 GDS      = $(CELLS:%=$(OUT)/%.gds)
 SOURCES  = $(shell find src -name '*.py' -o -name '*.toml')
 
+# a recipe that fails leaves no target behind, so the next make runs it again
+.DELETE_ON_ERROR:
+
 .PHONY: all install cells views char datasheets build/doc/cells hints check synth-speed swing-deck drc lvs signoff signoff-macro sim reference sweep second-opinion signoff-reference test pending clean
 
 all: install cells char signoff

@@ -186,3 +186,53 @@ The fault entries of the configuration are listed below. Each is planted in a co
 The family rules are checked on the generated netlists and on the netlists that OpenROAD writes
 from both routed blocks by tests/test_macro.py, together with a planted netlist that breaks each
 rule.
+
+## 7. Against the reference
+
+The macro and the reference are measured under the same constraints (*ebpass comparison with
+the kit*, section 1). The macro's figures come from the `signoff run signoff/lu8.toml` of this
+release and from `make second-opinion-macro` on its outputs. The reference's come from `make
+reference` and `signoff run signoff/lu8_ref.toml` (*ebpass comparison with the kit*, section 3).
+Worst delay is given twice: as signoff times it, with 5 % derates (the reference's period less its
+50 ps uncertainty and the setup slack), and by OpenSTA without derates or uncertainty
+(src/ebpass/compare/sta.py), as section 3 of the comparison gives it. The area-driven reference
+has no sign-off run, so its signoff figures are left blank.
+
+| Figure | lu8 macro | Reference, delay-driven | Reference, area-driven |
+|--------|-----------|-------------------------|------------------------|
+| Worst path | b[0] to y[7] | b[4] to y[6] | sub to y[7] |
+| Worst delay, signoff, typ_1p20V_25C (ns) | 2.289 | 1.219 | |
+| Worst delay, signoff, slow_1p08V_125C (ns) | 3.865 | 1.960 | |
+| Worst delay, OpenSTA, typ_1p20V_25C (ns) | 2.180 | 1.161 | 1.399 |
+| Worst delay, OpenSTA, slow_1p08V_125C (ns) | 3.681 | 1.834 | 2.237 |
+| Cell area (um2) | 1599.9 | 2110.1 | 1152.1 |
+| Core area (um2) | 1599.9 | 4225.7 | 1257.4 |
+| Die area (um2) | 2257.9 | 10206.1 | |
+| Energy per operation, signoff power, typ_1p20V_25C (fJ) | 505.9 | 1201.3 | |
+
+The ripple macro misses the target on delay at both corners, by a factor of 1.9 against the
+delay-driven reference and 1.6 against the area-driven one at the typical corner. The seven
+carries on the path take 1.80 ns of the 2.29 ns at the typical corner, about 0.26 ns each with
+the routed loads and the derates, so the carry alone is slower than the reference's whole path. The core is 0.38 times the
+delay-driven reference's and 1.27 times the area-driven reference's least core. The energy per
+operation is 0.42 times the delay-driven reference's. It leaves out the inverters that would make
+the complement inputs from single-rail signals (pending row `review:input_drive`), and both
+figures leave out glitches, because signoff takes the activity from a run without delays.
+
+The worst path of the macro was re-timed by ngspice on the extracted cells along it, with the
+routed netlist and each net's extracted capacitance from the parasitics of the signoff run, every
+input port driven by a powered `sg13g2_buf_4` and 5 fF on every output. The complement port of
+each pair has its own driver, fed with the inverted wave, so every vector is legal, and the start
+switches both rails of its pair. The results (benches/records/lu8_second.txt) are listed below
+against the OpenSTA figures without derates, with the bound of the reference's second opinion.
+
+| Corner | OpenSTA (ns) | ngspice (ns) | Ratio | Bound |
+|--------|--------------|--------------|-------|-------|
+| typ_1p20V_25C | 2.1800 | 1.7961 | 0.824 | 0.7 to 1.4 |
+| slow_1p08V_125C | 3.6809 | 3.0230 | 0.821 | 0.7 to 1.4 |
+
+The worst of three sensitising vectors was a = 0x02, b = 0x83 with b[0] rising, ci = 1, sub = 1,
+m = 1 and s0 = s1 = 0, at both corners. ngspice gives about 18 % less than OpenSTA, as the
+Liberty carry stage gives more than the chain bench (*ebpass comparison with the kit*, section 5).
+Even at the ngspice figure the macro is 1.5 times slower than the delay-driven reference at the
+typical corner. The run took 8.3 core-minutes of ngspice and is not part of `make test`.
