@@ -371,9 +371,9 @@ plan and the test or run that covers each one are given in the table below.
 6. Revision 4
 =============
 
-The plan was reviewed again after the characterisation, the reference and the first macro had
-landed. The findings, the fix taken into the plan and the test or run that covers each one are
-given in the table below.
+The plan's fourth revision followed the characterisation, the reference and the first macro.
+Its findings R20 and R21, the fix taken into the plan and the test or run that covers each one
+are given in the table below.
 
 .. list-table::
    :header-rows: 1

@@ -107,7 +107,8 @@ The figures of the run that these tables were taken from are listed below.
 The macro is therefore measured against a worst delay of 1.161 ns at the typical corner and
 1.834 ns at the slow corner, and against a cell area of 1152.1 um2 and a core area of 1257.4 um2.
 signoff's own power check on the delay-driven layout gives 1201.3 fJ per operation from the same
-workload (the goal `energy_per_operation_fj`).
+workload (the goal `energy_per_operation_fj`). The macro's figures beside these are given in
+*ebpass lu8 macro*, section 7.
 
 ## 4. Second opinions
 
