@@ -95,8 +95,8 @@ given in the table below.
        and the lu8 testbench. Dual-rail models drive x on an input pair that is not
        complementary.
      - ``logic`` with the ``legal`` input pairs (stage 1). The fault entries are added in stage 3.
-       The testbench entry ``dpl_lu_s0_s1_model_lu8`` runs ``make sim-gates``, the testbench on
-       lu8's gate-level netlist, which ends with BENCH FAIL under the patch.
+       The entry ``dpl_lu_s0_s1_model_lu8`` of ``signoff/lu8.toml`` plants the model swap
+       under the macro, where gatesim ends the ``+test=logic`` run with BENCH FAIL.
    * - R5
      - ``synth --vars A,B,C --minterms 2,5 --dontcares 0,1,6,7`` admits the cover A(C) + B(C'),
        which joins C and C' through two conducting nMOS at ABC = 110 and 111.
