@@ -19,7 +19,7 @@ SOURCES  = $(shell find src -name '*.py' -o -name '*.toml')
 # a recipe that fails leaves no target behind, so the next make runs it again
 .DELETE_ON_ERROR:
 
-.PHONY: all install cells views char datasheets build/doc/cells hints check synth-speed swing-deck drc lvs signoff signoff-macro sim reference sweep second-opinion signoff-reference test pending clean
+.PHONY: all install cells views char wiring datasheets build/doc/cells hints check synth-speed chain-decks swing-deck drc lvs signoff signoff-macro sim reference sweep second-opinion signoff-reference test pending clean
 
 all: install cells char signoff
 
@@ -49,6 +49,10 @@ char: cells
 	$(SIGNOFF) extract $(CONFIG)
 	$(EBPASS) char --out build/lib
 
+# wiring of F and F_N of the drive-2 cells, on the netlists that signoff extract writes
+wiring: char
+	PYTHONPATH=src $(PYTHON) -m ebpass.char.wiring $(BASE:%=build/extracted/%_x2.spice)
+
 # committed Liberty, LEF and Verilog, checked against the build by signoff's rebuilt;
 # the second make writes the Verilog delays from the Liberty just copied
 views: char
@@ -77,6 +81,10 @@ check:
 # not a test: prints run times, which depend on the machine
 synth-speed:
 	PYTHONPATH=src $(PYTHON) benches/synth_speed.py
+
+# drive-2 chain decks, each with the same chain on the committed CDL beside it
+chain-decks:
+	PYTHONPATH=src $(PYTHON) -m ebpass.char.chain --out benches
 
 # swing bench deck, one instance per cell and input vector of [library] cells
 swing-deck:

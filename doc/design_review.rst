@@ -350,7 +350,9 @@ plan and the test or run that covers each one are given in the table below.
        network's gate contacts sit in the pMOS band.
      - medium
      - That cell may be 6 sites wider unless its gate contacts move below the band.
-     - The width test of the compact drive-2 cells, which comes with them.
+     - ``tests/test_widths.py`` on every drive-2 cell (*ebpass full-adder pair and drive 2*,
+       section 6), where each of the four cells is a listed miss and a row of
+       signoff/pending.
    * - R18
      - Carry select and the conditional-sum tree put b xor sub on a pass input, which a
        drive-1 ``dcvspg_xor2`` may not drive.
@@ -403,3 +405,33 @@ are given in the table below.
        are where the cut is sought.
      - The goal ``core_area_per_bit_um2`` of ``signoff/lu8.toml``, which stands as the pending
        row ``lu8:goals:core_area_per_bit_um2`` until a tile holds at most 157 um2 a bit.
+
+
+7. Drive-2 arrangement
+======================
+
+Building the compact drive-2 arrangement of section 3 of the plan gave the finding below. The
+fix taken and the test that covers it are given in the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - The recipe finds no compact placement of ``dcvspg_fa_sum_x2`` or
+       ``dcvspg_fa_carry_x2``. The GatPoly comb under each pMOS strip holds the tracks over
+       the network, which the gate contacts of B, B_N, CI and CI_N use at drive 1, and leaves
+       the Metal1 track at y = 1.68 um alone to the nets under the strip. In
+       ``dcvspg_xor2_x2`` and ``dcvspg_mux2_x2`` the compact cells route, but Z runs beside
+       F_N, and the multiplexer chain gets 11 ps a stage slower than in the end arrangement.
+     - high
+     - The recipe tries 1000 compact placements and falls back on the end arrangement, so the
+       full-adder cells keep it. The misses stand in signoff/pending
+       (``drive2:compact:*``, ``ebpass:spec:mux_chain_ratio``).
+     - ``tests/test_widths.py`` and the rows ``carry_chain_ratio`` and
+       ``mux_chain_ratio`` of ``signoff run signoff/ebpass.toml``.

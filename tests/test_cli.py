@@ -248,7 +248,7 @@ def test_drive_2_writes_buffered_views(capsys, tmp_path):
     gds = gdstk.read_gds(str(out / "dcvspg_xor2_x2.gds"))
     assert [cell.name for cell in gds.top_level()] == ["dcvspg_xor2_x2"]
     assert "module dcvspg_xor2_x2" in (out / "dcvspg_xor2_x2.v").read_text()
-    assert "dcvspg_xor2_x2: 8.64 x 3.36 um" in output
+    assert "dcvspg_xor2_x2: 6.72 x 3.36 um" in output
 
 
 def test_garbled_hints_exit_2(capsys, monkeypatch, tmp_path):
@@ -258,7 +258,7 @@ def test_garbled_hints_exit_2(capsys, monkeypatch, tmp_path):
     out = tmp_path / "cells"
     code, output, errors = run(capsys, "cell", "dcvspg_xor2", "--drive", 1, "--out", out)
     assert (code, output) == (2, "")
-    assert "must be two indices" in one_error_line(errors)
+    assert "must be one index" in one_error_line(errors)
     assert not out.exists()
 
 

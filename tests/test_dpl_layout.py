@@ -256,7 +256,7 @@ def test_single_pin_plans_block_fewest_lanes_first():
 
 
 def test_recorded_arrangement_routes_with_exits():
-    hint = library.read_hints()["dpl_lu"][0]
+    hint = library.read_hints()["dpl_lu"]
     cell, index = dpl.draw("dpl_lu", GATE, row_template.build(), library.ports("dpl_lu"), hint,
                            exits=True)
     assert index == hint

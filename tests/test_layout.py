@@ -136,9 +136,7 @@ def test_hint_routes_as_recorded(name, drive):
     key = library.cell_name(name, drive)
     hint = library.read_hints()[key]
     _, found = library.search(name, drive, hint=hint)
-    assert found[0] == hint[0], f"{key}: the hint no longer routes; run make hints"
-    if drive == 2:
-        assert found[1] == hint[1], f"{key}: the buffer sides changed; run make hints"
+    assert found == hint, f"{key}: the hint no longer routes; run make hints"
 
 
 # ------------------------------------------------------------------------------
@@ -362,7 +360,7 @@ def test_recipe_without_room_fails(monkeypatch):
 
 # Example 3 of the Radhakrishnan paper in BTS form has a stack of 3 and constant sources,
 # which no library cell has yet. The hint only saves the search.
-EXAMPLE3_HINT = (1144, None)
+EXAMPLE3_HINT = 1144
 
 
 def test_stack_of_three(tmp_path):

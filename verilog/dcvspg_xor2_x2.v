@@ -24,10 +24,10 @@ module dcvspg_xor2_x2 (A, A_N, B, B_N, Z, Z_N);
 
   // Typical corner, input slew 35 ps, load 4 fF
   specify
-    (A => Z) = (0.0638, 0.1059);
-    (B => Z) = (0.0647, 0.1111);
-    (A => Z_N) = (0.0639, 0.1060);
-    (B => Z_N) = (0.0650, 0.1113);
+    (A => Z) = (0.0711, 0.1136);
+    (B => Z) = (0.0717, 0.1207);
+    (A => Z_N) = (0.0613, 0.1026);
+    (B => Z_N) = (0.0621, 0.1080);
   endspecify
 
 endmodule

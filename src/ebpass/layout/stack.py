@@ -15,6 +15,7 @@ from ebpass.layout.strips import Strip, decompositions, join, orderings
 
 ROUTE_BUDGET   = 20000
 LAYOUT_BUDGET  = 3000
+COMPACT_BUDGET = 1000
 # extra sites of a placement
 WIDER          = (0, 1, 2)
 # Metal2 tracks left free across every row of Metal2 lanes
@@ -241,22 +242,27 @@ def columns(frame, nets, gates, wide):
     return xs, gate_xs
 
 
-def rows_of(gate):
-    """Candidate nMOS rows: the f strips, then the f-bar strips mirrored or in the same order."""
+def segments_of(gate):
+    """Strip orders of the nMOS row, as rows_of gives them, before they are joined."""
     names = {}
     for f, fbar in zip(gate.f.switches, gate.fbar.switches):
         names.update({f.a: fbar.a, f.b: fbar.b})
-
-    rows = []
     for pieces in decompositions(gate.f.switches, output=gate.f.output):
         for order in orderings(pieces):
             # f-bar has the same switches with other sources, so only its nets are renamed
             mirror = [strip.renamed(names, gates=False).reversed() for strip in reversed(order)]
             same = [strip.renamed(names, gates=False) for strip in order]
             for fbar_strips in (mirror, same):
-                row = join(list(order) + fbar_strips)
-                if row not in rows:
-                    rows.append(row)
+                yield list(order) + fbar_strips
+
+
+def rows_of(gate):
+    """Candidate nMOS rows: the f strips, then the f-bar strips mirrored or in the same order."""
+    rows = []
+    for segments in segments_of(gate):
+        row = join(segments)
+        if row not in rows:
+            rows.append(row)
     return rows
 
 
@@ -282,6 +288,10 @@ def pmos_offsets(frame, nmos, nmos_x, nmos_gate_x, pmos, pitch, outputs):
     options.add((pitch, nmos_x[0] - frame.strip_gap - (size - 1) * pitch))
     return sorted(options)
 
+
+# ------------------------------------------------------------------------------
+# Drive 2, end arrangement: inverters past the ends of a drive-1 cell
+# ------------------------------------------------------------------------------
 
 SIDES = (("left", "right"), ("right", "right"), ("left", "left"))
 
@@ -357,6 +367,173 @@ def with_buffers(frame, placement, sides=SIDES[0]):
     return shifted, move
 
 
+# ------------------------------------------------------------------------------
+# Drive 2, compact: inverters' pMOS over the network
+# ------------------------------------------------------------------------------
+
+# pair drains at drive 2
+INNER = {"Z": "F", "Z_N": "F_N"}
+# nMOS rows more than this many sites longer than the shortest are left out
+DRIVE2_SLACK = 2
+
+
+def inverter_nmos():
+    """The inverters' nMOS as one strip on a shared VSS, and as one piece for each output."""
+    z = chain("Z", "VSS", "F_N", NMOS_FINGERS)
+    z_n = chain("VSS", "Z_N", "F", NMOS_FINGERS)
+    if z.nets[-1] != "VSS" or z_n.nets[0] != "VSS":
+        raise RecipeError("an even count of inverter nMOS fingers leaves no shared VSS")
+    return Strip(z.nets + z_n.nets[1:], z.gates + z_n.gates), (z, z_n)
+
+
+def inverter_pmos(output, gate, drain):
+    """One inverter's pMOS fingers and the pair device on the same gate, as one strip
+    from the output to the pair drain, so that both take one GatPoly comb."""
+    strip = chain(output, "VDD", gate, PMOS_FINGERS)
+    if strip.nets[-1] != "VDD":
+        raise RecipeError("an even count of inverter pMOS fingers leaves no VDD for the pair")
+    return Strip(strip.nets + (drain,), strip.gates + (gate,))
+
+
+def compact_rows(gate):
+    """nMOS rows of drive 2: the network with its outputs renamed F and F_N, and the
+    inverters' nMOS at one end, or one piece at each end. A VSS column inside the row
+    would cut the gate track under it, which the network's gates need."""
+    whole, (z, z_n) = inverter_nmos()
+    rows = []
+    for segments in segments_of(gate):
+        network = [strip.renamed(INNER) for strip in segments]
+        found = []
+        for strip in (whole, whole.reversed()):
+            found += [[strip] + network, network + [strip]]
+        for left, right in ((z, z_n), (z_n, z)):
+            for first in (left, left.reversed()):
+                for last in (right, right.reversed()):
+                    found.append([first] + network + [last])
+        for order in found:
+            row = join(order)
+            if row not in rows:
+                rows.append(row)
+    return rows
+
+
+def pmos_rows():
+    """pMOS rows of drive 2: each output's inverter strip, its pair drain inward or
+    outward, in both orders."""
+    left = inverter_pmos("Z", "F_N", "F")
+    right = inverter_pmos("Z_N", "F", "F_N")
+    rows = []
+    for first, second in ((left, right.reversed()), (right, left.reversed())):
+        for strips in ((first, second), (first.reversed(), second), (first, second.reversed()),
+                       (first.reversed(), second.reversed())):
+            rows.append(strips)
+    return rows
+
+
+def net_span(net, nmos, nmos_x, nmos_gate_x, pmos, pmos_x, pmos_gate_x):
+    xs = [x for n, x in zip(nmos[0], nmos_x) if n == net]
+    xs += [x for n, x in zip(nmos[1], nmos_gate_x) if n == net]
+    xs += [x for n, x in zip(pmos[0], pmos_x) if n == net]
+    xs += [x for n, x in zip(pmos[1], pmos_gate_x) if n == net]
+    return max(xs) - min(xs) if xs else 0
+
+
+def compact_placements(frame, gate):
+    """Drive-2 placements: the inverters' pMOS in the pMOS row over the network beside the
+    pair, their nMOS in the nMOS row. Those with the least span of F and F_N come first,
+    then those with the least span of Z and Z_N, and the narrowest."""
+    wide = ("F", "F_N", "Z", "Z_N", "VDD")
+    rows = []
+    for nmos in compact_rows(gate):
+        nmos_x, nmos_gate_x = columns(frame, *nmos, wide)
+        rows.append((nmos, nmos_x, nmos_gate_x))
+    narrowest = min(xs[-1] for _, xs, _ in rows)
+    limit = narrowest + DRIVE2_SLACK * frame.site
+    found = []
+    for nmos, nmos_x, nmos_gate_x in rows:
+        if nmos_x[-1] > limit:
+            continue
+        # features of the nMOS row that a pMOS column or gate may stand over
+        columns_at = {net: [x for n, x in zip(nmos[0], nmos_x) if n == net]
+                      for net in ("F", "F_N", "Z", "Z_N")}
+        gates_at = {net: [x for n, x in zip(nmos[1], nmos_gate_x) if n == net]
+                    for net in ("F", "F_N")}
+        for strips in pmos_rows():
+            parts = [columns(frame, strip.nets, strip.gates, ()) for strip in strips]
+            size = parts[0][0][-1]
+
+            def features(index):
+                xs, gate_xs = parts[index]
+                strip = strips[index]
+                for net, x in zip(strip.nets, xs):
+                    for target in columns_at.get(net, ()):
+                        yield target - x
+                for net, x in zip(strip.gates, gate_xs):
+                    for target in gates_at.get(net, ()):
+                        yield target - x
+
+            # offsets of the first strip and gaps to the second
+            options = set()
+            firsts = set(features(0))
+            seconds = set(features(1))
+            for offset in firsts:
+                options.add((offset, frame.strip_gap))
+                for other in seconds:
+                    gap = other - offset - size
+                    if gap >= frame.strip_gap and gap % 5 == 0:
+                        options.add((offset, gap))
+            for other in seconds:
+                options.add((other - size - frame.strip_gap, frame.strip_gap))
+            for offset, gap in sorted(options):
+                if offset % 5:
+                    continue
+                first_xs, first_gates = parts[0]
+                second_xs, second_gates = parts[1]
+                start = offset + size + gap
+                pmos_x = tuple(offset + x for x in first_xs) + tuple(start + x for x in second_xs)
+                pmos_gate_x = tuple(offset + x for x in first_gates) + (None,) + \
+                    tuple(start + x for x in second_gates)
+                pmos = (strips[0].nets + strips[1].nets, strips[0].gates + (None,) + strips[1].gates)
+                # an inverter gate under the other net's comb cannot reach a lane past it
+                combs = {strip.gates[0]: (begin + gates[0] - frame.pitch,
+                                          begin + gates[-1] + frame.pitch)
+                         for strip, begin, (_, gates) in zip(strips, (offset, start), parts)}
+                inverter_gates = [(net, x) for net, x in zip(nmos[1], nmos_gate_x) if net in combs]
+                if any(low < x < high for net, x in inverter_gates
+                       for other, (low, high) in combs.items() if other != net):
+                    continue
+                left = min(nmos_x[0] - frame.margin, pmos_x[0] - frame.pmos_margin)
+                right = max(nmos_x[-1] + frame.margin, pmos_x[-1] + frame.pmos_margin)
+                spans = [net_span(net, nmos, nmos_x, nmos_gate_x, pmos, pmos_x, pmos_gate_x)
+                         for net in ("F", "F_N", "Z", "Z_N")]
+                wire = (spans[0] + spans[1], spans[2] + spans[3])
+                for width, centring, shift, placement in widened(
+                        frame, nmos, pmos, (nmos_x, nmos_gate_x, pmos_x, pmos_gate_x), left,
+                        right - left):
+                    found.append((wire, width, centring, shift, placement))
+    found.sort(key=lambda item: item[:4])
+    return [item[-1] for item in found]
+
+
+def widened(frame, nmos, pmos, positions, left, used):
+    """A placement at its least whole sites and one and two sites wider, each flush left,
+    centred and flush right, as (width, distance from centred, shift, placement); left is
+    the placement's left edge and used its width."""
+    nmos_x, nmos_gate_x, pmos_x, pmos_gate_x = positions
+    least = -(-used // frame.site) * frame.site
+    for width in (least + extra * frame.site for extra in WIDER):
+        slack = width - used
+        for shift in sorted({0, slack // 2 // 5 * 5, slack}):
+            move = shift - left
+            yield width, abs(2 * shift - slack), shift, Placement(
+                nmos, pmos,
+                tuple(x + move for x in nmos_x),
+                tuple(x + move if x is not None else None for x in nmos_gate_x),
+                tuple(x + move for x in pmos_x),
+                tuple(x + move if x is not None else None for x in pmos_gate_x),
+                width)
+
+
 def placements(frame, gate, pitches):
     """Drive-1 placements, narrowest first and then with the least wire from the network
     outputs to the pair's drains. Each also comes one and two sites wider, for a cell
@@ -376,26 +553,16 @@ def placements(frame, gate, pitches):
                 pmos_x = [offset + j * pitch for j in range(size)]
                 # a gate off the middle by 2.5 nm goes to the grid on its left
                 pmos_gate_x = [x + pitch // 10 * 5 if g else None for x, g in zip(pmos_x, pmos[1])]
-                low = min(-frame.margin, pmos_x[0] - frame.pmos_margin) + frame.margin
-                high = max(nmos_x[-1] + frame.margin, pmos_x[-1] + frame.pmos_margin) - frame.margin
-                used = high - low + 2 * frame.margin
-                least = -(-used // frame.site) * frame.site
+                left = min(-frame.margin, pmos_x[0] - frame.pmos_margin)
+                right = max(nmos_x[-1] + frame.margin, pmos_x[-1] + frame.pmos_margin)
                 # wire from each network output to its pair drain
                 wire = sum(min(abs(pmos_x[j] - nmos_x[i])
                                for i, other in enumerate(nmos[0]) if other == net)
                            for j, net in enumerate(pmos[0]) if net in outputs)
-                for width in (least + extra * frame.site for extra in WIDER):
-                    slack = width - used
-                    for shift in sorted({0, slack // 2 // 5 * 5, slack}):
-                        move = frame.margin + shift - low
-                        placement = Placement(
-                            nmos, pmos,
-                            tuple(x + move for x in nmos_x),
-                            tuple(x + move if x is not None else None for x in nmos_gate_x),
-                            tuple(x + move for x in pmos_x),
-                            tuple(x + move if x is not None else None for x in pmos_gate_x),
-                            width)
-                        found.append((width, wire, abs(2 * shift - slack), shift, placement))
+                for width, centring, shift, placement in widened(
+                        frame, nmos, pmos, (nmos_x, nmos_gate_x, pmos_x, pmos_gate_x), left,
+                        right - left):
+                    found.append((width, wire, centring, shift, placement))
     found.sort(key=lambda item: item[:4])
     return [item[-1] for item in found]
 
@@ -1054,10 +1221,13 @@ def nearest(placement):
 
 
 def draw(name, gate, template, ports, drive=1, hint=None, exits=False):
-    """The cell and the placement that routed, as (drive-1 placement, buffer sides).
+    """The cell and the index of the placement that routed.
 
     A hint from an earlier search is tried first; the search then goes on in order of
-    width and stops after LAYOUT_BUDGET placements.
+    width and stops after LAYOUT_BUDGET placements. At drive 2 the compact arrangement,
+    routed whole, comes first, for COMPACT_BUDGET placements, and then the end arrangement,
+    a routed drive-1 cell with the inverters past its ends; after a hint in the end
+    arrangement that order is turned round.
     """
     for network in (gate.f, gate.fbar):
         if network.wires:
@@ -1069,33 +1239,75 @@ def draw(name, gate, template, ports, drive=1, hint=None, exits=False):
 
     frame = Frame(template)
     pins = [port for port in ports if port not in ("VDD", "VSS")]
+    bases = placements(frame, gate, PMOS_PITCHES)
+    if drive == 1:
+        for count, index in enumerate(first(bases, hint)):
+            if count >= LAYOUT_BUDGET:
+                break
+            shapes = routed(frame, template, bases[index], pins, exits=exits, passage=exits)
+            if shapes is not None:
+                return finished(name, frame, bases[index], shapes, ports, pins), index
+        raise RecipeError(f"no placement of {name} routes within {LAYOUT_BUDGET} placements")
+
+    # end placements are numbered first, so that their indices do not move with the
+    # compact ones, which are listed only when a search needs them
+    ends = len(bases) * len(SIDES)
     inputs = [pin for pin in pins if pin not in ("Z", "Z_N")]
-    routed_pins = pins if drive == 1 else inputs
-    candidates = placements(frame, gate, PMOS_PITCHES)
-    hint = hint or (None, None)
-    for count, index in enumerate(first(candidates, hint[0])):
-        if count >= LAYOUT_BUDGET:
-            break
-        placement = candidates[index]
-        # at drive 2 the inverters add Metal2 tracks, so the passage is checked there
-        shapes = routed(frame, template, placement, routed_pins, exits=exits,
-                        passage=exits and drive == 1)
-        if shapes is None:
-            continue
-        found = (index, None)
-        if drive == 2:
-            for sides in first(SIDES, hint[1]) if hint[1] is not None else nearest(placement):
-                buffers, extra = buffered_on(frame, template, placement, shapes, routed_pins,
-                                             SIDES[sides], exits)
-                if extra is not None:
-                    break
-            else:
-                continue
-            placement, shapes, found = buffers, extra, (index, sides)
-        cell = cell_frame(name, frame, placement.width, ports)
-        finish(cell, shapes, pins)
-        return cell, found
-    raise RecipeError(f"no placement of {name} routes within {LAYOUT_BUDGET} placements")
+    drive1, listed = {}, []
+
+    def compact():
+        if not listed:
+            listed.append(compact_placements(frame, gate))
+        return listed[0]
+
+    def attempt(index):
+        if index >= ends:
+            if index - ends >= len(compact()):
+                return None
+            placement = compact()[index - ends]
+            shapes = routed(frame, template, placement, pins, exits=exits, passage=exits)
+            return None if shapes is None else (placement, shapes)
+        base, sides = divmod(index, len(SIDES))
+        if base not in drive1:
+            # at drive 2 the inverters add Metal2 tracks, so the passage is checked there
+            drive1[base] = routed(frame, template, bases[base], inputs, exits=exits, passage=False)
+        if drive1[base] is None:
+            return None
+        placement, shapes = buffered_on(frame, template, bases[base], drive1[base], inputs,
+                                        SIDES[sides], exits)
+        return None if shapes is None else (placement, shapes)
+
+    def compact_order():
+        return (ends + index for index in range(min(COMPACT_BUDGET, len(compact()))))
+
+    def end_order():
+        for base in range(min(LAYOUT_BUDGET, len(bases))):
+            for sides in nearest(bases[base]):
+                yield base * len(SIDES) + sides
+
+    def order():
+        if hint is None:
+            yield from compact_order()
+            yield from end_order()
+            return
+        yield hint
+        # a hint in the end arrangement records that no compact placement routed
+        arrangements = (end_order, compact_order) if hint < ends else (compact_order, end_order)
+        for arrangement in arrangements:
+            yield from (index for index in arrangement() if index != hint)
+
+    for index in order():
+        found = attempt(index)
+        if found is not None:
+            return finished(name, frame, found[0], found[1], ports, pins), index
+    raise RecipeError(f"no placement of {name} routes within {COMPACT_BUDGET} compact and "
+                      f"{LAYOUT_BUDGET} end placements")
+
+
+def finished(name, frame, placement, shapes, ports, pins):
+    cell = cell_frame(name, frame, placement.width, ports)
+    finish(cell, shapes, pins)
+    return cell
 
 
 def cell_frame(name, frame, width, ports):

@@ -34,12 +34,18 @@ At this stage `ebpass cell` builds `dcvspg_xor2`, `dcvspg_mux2`, `dcvspg_fa_sum`
 transmission-gate tiles. `make char` characterises all nine cells at `typ_1p20V_25C` and
 `slow_1p08V_125C` and writes their Liberty into build/lib, and `make views` copies it into lib/
 with the LEF and the Verilog models, whose specify delays are taken from the typical Liberty.
-`make datasheets` writes the one-page datasheet of every cell into doc/cells. Each build tries the placement recorded in the hints file
-first and searches only when that placement no longer routes, which takes up to a few minutes
+`make datasheets` writes the one-page datasheet of every cell into doc/cells. At drive 2 the
+recipe tries the compact arrangement first, with the inverters' pMOS over the network, and
+falls back on inverters past the ends of the drive-1 cell. `dcvspg_xor2_x2` and
+`dcvspg_mux2_x2` take the first and the full-adder cells the second (*ebpass full-adder pair and
+drive 2*, section 5). Each build tries the placement recorded in the hints file
+first and searches only when that placement no longer routes, which takes up to several minutes
 for a full-adder cell; `make hints` renews the file. The make
 targets of this stage are `cells`, `drc`, `lvs`, `char`, `views` (copies the built Liberty, LEF
 and Verilog into `lib/`, `lef/` and `verilog/`), `datasheets`, `hints`, `synth-speed` (run times of synth on fixed-seed random tables),
-`swing-deck` (the deck of the DC full-swing bench, from `[library] cells`), `sim`, `reference`,
+`swing-deck` (the deck of the DC full-swing bench, from `[library] cells`), `chain-decks` (the
+carry and multiplexer chain decks, each with a copy of the chain on the cells' CDL), `wiring`
+(the wiring of F and F_N of each drive-2 cell), `sim`, `reference`,
 `sweep`, `second-opinion`, `signoff-reference`, `block`, `signoff-macro`, `route-cells` and `test`. An unknown cell or drive, a bad
 truth table, a garbled hints file, or an output folder that cannot be written, gives one line
 on stderr and exit status 2, and nothing is left half-written.

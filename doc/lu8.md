@@ -110,19 +110,21 @@ side by side on 8 cores.
 
 | Figure | lu8_dual | lu8_block |
 |--------|----------|-----------|
-| Die | 67.20 x 33.60 um (2257.9 um2) | 67.20 x 36.96 um (2483.7 um2) |
-| Core | 59.52 x 26.88 um (1599.9 um2) | 59.52 x 30.24 um (1799.9 um2) |
-| Cells | 40, 1599.9 um2 | 44, 1711.2 um2 |
-| Utilisation | 100.0 % | 95.1 % |
-| Signal wire | 3603 um, 708 vias | 3804 um, 718 vias |
-| Detailed routing | 0 violations after 8 iterations | 0 violations after 6 iterations |
+| Die | 65.28 x 33.60 um (2193.4 um2) | 65.28 x 36.96 um (2412.7 um2) |
+| Core | 57.60 x 26.88 um (1548.3 um2) | 57.60 x 30.24 um (1741.8 um2) |
+| Cells | 40, 1548.3 um2 | 44, 1653.1 um2 |
+| Utilisation | 100.0 % | 94.9 % |
+| Signal wire | 3533 um, 650 vias | 3798 um, 726 vias |
+| Detailed routing | 0 violations after 8 iterations | 0 violations after 7 iterations |
 | Access points off a track | 0 | 0 |
-| Run time of OpenROAD | 174.8 s wall, 4.2 core-minutes | 85.8 s wall, 1.8 core-minutes |
+| Run time of OpenROAD | 149.1 s wall, 3.4 core-minutes | 72.7 s wall, 1.6 core-minutes |
 
-A bit of lu8 holds 200.0 um2 of cells, against the 157 um2 a bit that the reference's least
+A bit of lu8 holds 193.5 um2 of cells, against the 157 um2 a bit that the reference's least
 core area gives over eight bits. Three cells grew by one site for their pin exits
 (`dcvspg_xor2`, `dcvspg_mux2` and `dcvspg_fa_carry`) and `dpl_lu` by two, which took the tile
-from 1561.2 um2 to 1599.9 um2.
+from 1561.2 um2 to 1599.9 um2. The compact `dcvspg_mux2_x2`, 14 sites against the 18 of the
+earlier end arrangement (*ebpass full-adder pair and drive 2*, section 5), then took it to
+1548.3 um2.
 
 ## 6. Sign-off
 
@@ -148,7 +150,7 @@ The run of this release ended with `SIGNOFF OPEN`. The checks that passed are li
 | size, equiv, rtl | 40 cells; the routed netlist is proved equal to the generated one and to the RTL on all 18 outputs |
 | placement, grid, routing | every cell placed, both supplies in one piece, 0 router violations, no open or short |
 | drc, lvs | the kit's DRC deck finds nothing, and every pin of every cell is on the net of the database |
-| power, ir | activity of 100 % of the pins, 0.253 mW on the workload run, 0.08 % drop |
+| power, ir | activity of 100 % of the pins, 0.255 mW on the workload run, 0.08 % drop |
 | sdc, constrained, exceptions | the reference's constraints, every output timed, no exception |
 | faults | both entries below are caught |
 
@@ -157,13 +159,13 @@ The checks below stay open, each as a row of signoff/pending with its reason.
 | Check | What fails | Reason |
 |-------|------------|--------|
 | slack | setup at both corners, 5 of 18 outputs at typical and 12 at slow | the ripple adder, section 7 |
-| electrical | every b xor sub stage drives up to 21.9 fF against 16 fF | `dcvspg_xor2` at drive 1 feeds both full-adder cells |
+| electrical | every b xor sub stage drives up to 23.6 fF against 16 fF | `dcvspg_xor2` at drive 1 feeds both full-adder cells |
 | electrical | no buffer at any port | the specification's buffer and inverter cells are not drawn yet |
 | structure | the 21 complement inputs read as unread | the Liberty has arcs from the true rail of each pair only |
 | antenna | no check | the cell LEFs give no antenna areas |
 | corners | no fast corner | the cells are not characterised there |
 | crossings | the check stops | 'tool:' row, see below |
-| goals | 200.0 um2 a bit against 157 um2 | finding R21 |
+| goals | 193.5 um2 a bit against 157 um2 | finding R21 |
 
 Coverage leaves out the four lines of rtl/lu8_dual.v that give unknown outputs while a pair has
 equal rails. They are the don't-care set that the equivalence proof reads, and the testbench runs
@@ -200,39 +202,43 @@ has no sign-off run, so its signoff figures are left blank.
 
 | Figure | lu8 macro | Reference, delay-driven | Reference, area-driven |
 |--------|-----------|-------------------------|------------------------|
-| Worst path | b[0] to y[7] | b[4] to y[6] | sub to y[7] |
-| Worst delay, signoff, typ_1p20V_25C (ns) | 2.289 | 1.219 | |
-| Worst delay, signoff, slow_1p08V_125C (ns) | 3.865 | 1.960 | |
-| Worst delay, OpenSTA, typ_1p20V_25C (ns) | 2.180 | 1.161 | 1.399 |
-| Worst delay, OpenSTA, slow_1p08V_125C (ns) | 3.681 | 1.834 | 2.237 |
-| Cell area (um2) | 1599.9 | 2110.1 | 1152.1 |
-| Core area (um2) | 1599.9 | 4225.7 | 1257.4 |
-| Die area (um2) | 2257.9 | 10206.1 | |
-| Energy per operation, signoff power, typ_1p20V_25C (fJ) | 505.9 | 1201.3 | |
+| Worst path | sub to y[7] | b[4] to y[6] | sub to y[7] |
+| Worst delay, signoff, typ_1p20V_25C (ns) | 2.296 | 1.219 | |
+| Worst delay, signoff, slow_1p08V_125C (ns) | 3.876 | 1.960 | |
+| Worst delay, OpenSTA, typ_1p20V_25C (ns) | 2.187 | 1.161 | 1.399 |
+| Worst delay, OpenSTA, slow_1p08V_125C (ns) | 3.691 | 1.834 | 2.237 |
+| Cell area (um2) | 1548.3 | 2110.1 | 1152.1 |
+| Core area (um2) | 1548.3 | 4225.7 | 1257.4 |
+| Die area (um2) | 2193.4 | 10206.1 | |
+| Energy per operation, signoff power, typ_1p20V_25C (fJ) | 510.0 | 1201.3 | |
 
 The ripple macro misses the target on delay at both corners, by a factor of 1.9 against the
 delay-driven reference and 1.6 against the area-driven one at the typical corner. The seven
-carries on the path take 1.80 ns of the 2.29 ns at the typical corner, about 0.26 ns each with
-the routed loads and the derates, so the carry alone is slower than the reference's whole path. The core is 0.38 times the
-delay-driven reference's and 1.27 times the area-driven reference's least core. The energy per
+carries on the path take 1.81 ns of the 2.30 ns at the typical corner, about 0.26 ns each with
+the routed loads and the derates, so the carry alone is slower than the reference's whole path. The core is 0.37 times the
+delay-driven reference's and 1.23 times the area-driven reference's least core. The energy per
 operation is 0.42 times the delay-driven reference's. It leaves out the inverters that would make
 the complement inputs from single-rail signals (pending row `review:input_drive`), and both
 figures leave out glitches, because signoff takes the activity from a run without delays.
 
-The worst path of the macro was re-timed by ngspice on the extracted cells along it, with the
-routed netlist and each net's extracted capacitance from the parasitics of the signoff run, every
-input port driven by a powered `sg13g2_buf_4` and 5 fF on every output. The complement port of
-each pair has its own driver, fed with the inverted wave, so every vector is legal, and the start
-switches both rails of its pair. The results (benches/records/lu8_second.txt) are listed below
-against the OpenSTA figures without derates, with the bound of the reference's second opinion.
+The worst path of the macro was re-timed by ngspice on the extracted cells along it in the
+previous release, with the routed netlist and each net's extracted capacitance from the
+parasitics of the signoff run, every input port driven by a powered `sg13g2_buf_4` and 5 fF on
+every output. The complement port of each pair has its own driver, fed with the inverted wave,
+so every vector is legal, and the start switches both rails of its pair. The results
+(benches/records/lu8_second.txt) are those of that release, whose worst path was b[0] to y[7],
+and are listed below against its OpenSTA figures without derates, with the bound of the
+reference's second opinion.
 
 | Corner | OpenSTA (ns) | ngspice (ns) | Ratio | Bound |
 |--------|--------------|--------------|-------|-------|
 | typ_1p20V_25C | 2.1800 | 1.7961 | 0.824 | 0.7 to 1.4 |
 | slow_1p08V_125C | 3.6809 | 3.0230 | 0.821 | 0.7 to 1.4 |
 
-The worst of three sensitising vectors was a = 0x02, b = 0x83 with b[0] rising, ci = 1, sub = 1,
-m = 1 and s0 = s1 = 0, at both corners. ngspice gives about 18 % less than OpenSTA, as the
-Liberty carry stage gives more than the chain bench (*ebpass comparison with the kit*, section 5).
-Even at the ngspice figure the macro is 1.5 times slower than the delay-driven reference at the
-typical corner. The run took 8.3 core-minutes of ngspice and is not part of `make test`.
+On this release `make second-opinion-macro` stops. OpenSTA's worst path is now sub rising to
+y[7] falling through b xor sub of bit 0, the carries of bits 0 to 6, the sum of bit 7 and the
+multiplexer, and none of 1052928 candidate vectors sensitises it. The path is false: sub flips
+b xor sub in every bit, so when all the carries fall, the sum of bit 7 sees both its b xor sub
+and its carry flip and keeps its level. The second opinion of this release's macro waits for a
+search of the worst path that can be sensitised, which is a row of signoff/pending
+(`review:second_opinion_macro`).

@@ -71,11 +71,16 @@ that meet on one net share that column. Every column and gate sits on the contac
 nMOS source on VDD) keeps 0.435 um from it, so that a Via1 pad on the gate clears the riser.
 
 The cross-coupled pMOS pair takes the pMOS row at a pitch of 0.82 um, either with its drains
-over the two outputs or past one end of the nMOS row. At drive 2 the routed drive-1 cell is
-kept whole, its outputs become the inner nets F and F_N, and one output inverter is added past
-each end of the rows (or both past one end), on the side of the pair drain that feeds it. The
-inverter input reaches its gates through one straight GatPoly gate, shared by the nMOS and the
-first pMOS finger, and a GatPoly comb under the other pMOS fingers.
+over the two outputs or past one end of the nMOS row. At drive 2 the outputs become the inner
+nets F and F_N. The recipe first tries the compact arrangement, in which each inverter's pMOS
+fingers and the pair device on the same gate form one strip in the pMOS row over the network,
+joined by a GatPoly comb, and the inverters' nMOS stand at the ends of the nMOS row. The whole
+cell is placed and routed at once. Where no compact placement routes, the routed drive-1 cell
+is kept whole and one output inverter is added past each end of the rows (or both past one
+end), on the side of the pair drain that feeds it. There the inverter input reaches its gates
+through one straight GatPoly gate, shared by the nMOS and the first pMOS finger, and a GatPoly
+comb under the other pMOS fingers. *ebpass full-adder pair and drive 2*, section 5, gives the
+arrangement of each cell.
 
 Each net is then joined on one horizontal lane, and the search backs out of a lane that breaks
 a rule. The lanes of the DCVSPG recipe are listed in the table below. `dpl_lu` has a recipe of
