@@ -67,7 +67,7 @@ cwire9n c9_n 0 1f
 * Measurements
 * ------------------------------------------------------------------------------
 
-.tran 1p 9n
+.tran 2p 9n
 
 * Timing starts at stage 1 because the ideal carry-in edge is faster than any
 * carry output.

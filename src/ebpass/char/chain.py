@@ -168,7 +168,7 @@ def deck(chain, root="."):
     lines += chain_lines(drawn, ports, SCHEMATIC, "s")
     lines += ["", RULE, "* Schematic copies, renamed so that signoff keeps them", RULE, ""]
     lines += copies
-    lines += [RULE, "* Measurements", RULE, "", ".tran 1p 9n", "",
+    lines += [RULE, "* Measurements", RULE, "", ".tran 2p 8n", "",
               "* Timing starts at stage 1 because the ideal input edge is faster than any",
               "* stage output; seven stages to stage 8."]
     for prefix, name in (("", "stage"), ("s", "schematic_stage")):

@@ -85,8 +85,9 @@ gates, so that one GatPoly comb joins them. The two strips stand side by side in
 The inverters' nMOS stand at the ends of the nMOS row, as one strip Z, VSS, Z_N at one end or as
 one piece at each end, because a VSS column inside the row cuts the gate track that the
 network's gates need. This departs from the plan, which puts them beside the pair's drains,
-and stands as the row `drive2:compact:nmos_beside_drains` of signoff/pending. The placements are tried in order of the span of F and F_N, then of Z and
-Z_N, then of width, for 1000 placements. Where none routes, the recipe falls back on the end
+and stands as the row `drive2:compact:nmos_beside_drains` of signoff/pending. The placements
+are tried in order of the span of F and F_N, then of Z and Z_N, then of width, for 1000
+placements. Where none routes, the recipe falls back on the end
 arrangement of the earlier release. There the routed drive-1 cell is kept whole, and the
 inverters stand past its ends.
 
@@ -152,7 +153,7 @@ B = 0, so that every carry follows its carry-in. The multiplexer chain is eight
 `dcvspg_mux2_x2`, each driving the next stage's A and A_N with 1 fF on each rail, and S = 0.
 Each chain has a ninth stage as load, and the stage delay is the time from stage 1 to stage 8
 over seven, at the worse edge. `make chain-decks` writes both decks
-(`src/ebpass/char/chain.py`): each holds the drawn chain, whose cells signoff supplies as it
+(`src/ebpass/char/chain.py`). Each holds the drawn chain, whose cells signoff supplies as it
 extracts them, and the same chain on a copy of the committed CDL beside it, so that one run
 gives both stage delays and their ratio. The deck's CDL copy gives the same 95.6 ps at the
 typical corner as `signoff sim signoff/ebpass.toml carry_chain --schematic`.
@@ -176,7 +177,8 @@ from the logs of its bench runs (build/signoff/ebpass/spec/NAME/CORNER/run.log).
 Every drive-2 row misses, and each stands in signoff/pending with these values. The carry cell
 is unchanged from the earlier release, and its F_N and F carry 4.63 fF and 2.29 fF of wiring.
 An experiment on the extracted netlist of this cell with the capacitors of F and F_N taken out
-gave about 95 ps at the typical corner. That netlist is not kept. The compact `dcvspg_mux2_x2` is 11 ps slower a stage than the earlier end arrangement
-(116.0 ps at the typical corner, ratio 1.106, in `signoff sim signoff/ebpass.toml mux_chain` on
-the earlier cells), for the coupling between Z and F_N named in section 6. It is kept for its
+gave about 95 ps at the typical corner. That netlist is not kept. The compact
+`dcvspg_mux2_x2` is 11 ps slower a stage than the earlier end arrangement (116.0 ps at the
+typical corner, ratio 1.106, in `signoff sim signoff/ebpass.toml mux_chain` on the earlier
+cells), for the coupling between Z and F_N named in section 6. It is kept for its
 22 % smaller area, and the miss stands as the row `ebpass:spec:mux_chain_ratio`.
