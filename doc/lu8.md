@@ -159,7 +159,7 @@ The checks below stay open, each as a row of signoff/pending with its reason.
 | Check | What fails | Reason |
 |-------|------------|--------|
 | slack | setup at both corners, 5 of 18 outputs at typical and 12 at slow | the ripple adder, section 7 |
-| electrical | every b xor sub stage drives up to 23.6 fF against 16 fF | `dcvspg_xor2` at drive 1 feeds both full-adder cells |
+| electrical | every b xor sub stage drives up to 23.6 fF against 16 fF, and loads Z and Z_N 1.38 to 1 on pin capacitance against the other-load ratio of 1.1 of *ebpass usage rules*, section 2 | `dcvspg_xor2` at drive 1 feeds both full-adder cells, B from Z and B_N from Z_N, so its Liberty arcs do not hold there |
 | electrical | no buffer at any port | the specification's buffer and inverter cells are not drawn yet |
 | structure | the 21 complement inputs read as unread | the Liberty has arcs from the true rail of each pair only |
 | antenna | no check | the cell LEFs give no antenna areas |
